@@ -1,0 +1,72 @@
+ROOT    := $(CURDIR)
+BUILD   := $(ROOT)/build
+NGSPICE ?= ngspice
+
+CTRL_SRC  := $(ROOT)/rtl/hemcyc_ctrl.sv
+COSIM_SRC := $(ROOT)/rtl/hemcyc_cosim.sv $(CTRL_SRC)
+
+.PHONY: all cosim rtl-test cosim-smoke clean
+
+all: cosim
+
+cosim: $(BUILD)/hemcyc_cosim.so
+
+# vlnggen names its output after a .v source, so with .sv sources it writes ".so". The port
+# order of rtl/hemcyc_ctrl.sp follows the member order of the verilated class, which is
+# checked here because Verilator sorts ports by width.
+$(BUILD)/hemcyc_cosim.so: $(COSIM_SRC)
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && $(NGSPICE) vlnggen -- --build-jobs 2 --top-module hemcyc_cosim \
+		$(COSIM_SRC) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(BUILD)/cosim/_obj_dir/inputs.h \
+		$(BUILD)/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,5,0 dout,12,0 dsw,31,0 " \
+		|| { echo "d_cosim port order differs from rtl/hemcyc_ctrl.sp"; exit 1; }
+	mv $(BUILD)/cosim/.so $@
+
+rtl-test:
+	mkdir -p $(BUILD)/rtl-test
+	iverilog -g2012 -o $(BUILD)/rtl-test/ctrl_seq_tb.vvp $(CTRL_SRC) $(ROOT)/tests/ctrl_seq_tb.sv
+	cd $(BUILD)/rtl-test && vvp -n ctrl_seq_tb.vvp
+
+# signoff replaces $ROOT in a deck and its includes, and a plain run gets copies with it filled in
+cosim-smoke: $(BUILD)/hemcyc_cosim.so
+	rm -rf $(BUILD)/cosim-smoke
+	mkdir -p $(BUILD)/cosim-smoke
+	sed 's|\$$ROOT|$(ROOT)|g' rtl/hemcyc_ctrl.sp > $(BUILD)/cosim-smoke/hemcyc_ctrl.sp
+	sed -e 's|\$$ROOT/rtl/hemcyc_ctrl.sp|hemcyc_ctrl.sp|' -e 's|\$$ROOT|$(ROOT)|g' \
+		tests/cosim_smoke.sp > $(BUILD)/cosim-smoke/cosim_smoke.sp
+	cd $(BUILD)/cosim-smoke && $(NGSPICE) -b cosim_smoke.sp > cosim_smoke.log 2>&1; \
+		status=$$?; sed -n '/^sr rising edges/,/^cosim smoke/p' cosim_smoke.log; \
+		exit $$status
+
+clean:
+	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches
+
+# bench includes made from the phase table
+BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc
+
+.PHONY: benches unit test
+
+benches: $(BENCH_INC)
+
+$(BUILD)/benches/word.inc: benches/phase_pwl.py
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py word > $@
+
+$(BUILD)/benches/settle.inc: benches/phase_pwl.py
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py pwl idle:6 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc:8 > $@
+
+$(BUILD)/benches/offset.inc: benches/phase_pwl.py
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py pwl idle:4 ph1 ph2:2 > $@
+
+unit:
+	python3 -m pytest -q tests
+
+# every configuration in signoff/, whole; only SIGNOFF PASS is signed off
+test: cosim benches unit rtl-test cosim-smoke
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		signoff run $$config || status=1; done; exit $$status

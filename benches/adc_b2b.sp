@@ -1,0 +1,58 @@
+hemcyc adc_b2b: +0.41 V then 0 V in two back-to-back conversions, controller in d_cosim
+
+.param vcmi=0.45
+.include $ROOT/rtl/hemcyc_ctrl.sp
+.include $ROOT/circuit/adc_core.sp
+
+* supplies
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+vddd vddd0 0 {vdd}
+rddd vddd0 vddd 0.5
+
+* bench levels behind their source resistance
+vcm0 vcm0 0 0.6
+rcm vcm0 vcm 50
+vcmi0 vcmi0 0 {vcmi}
+rcmi vcmi0 vcmi 50
+vrp0 vrp0 0 0.8
+rrp vrp0 vrefp 50
+vrm0 vrm0 0 0.4
+rrm vrm0 vrefm 50
+iref vdda ibias 5u
+* the pixel model with its level stepped from +0.41 V to 0 V between the two samples
+bpix_p srcp 0 v=v(vcm)+(time < 3u ? 0.205 : 0)
+bpix_m srcm 0 v=v(vcm)-(time < 3u ? 0.205 : 0)
+rsf_p srcp vinp 10k
+rsf_m srcm vinm 10k
+ccol_p vinp 0 1p
+ccol_m vinm 0 1p
+
+* clock and controls: reset over two rising edges, one start pulse
+vck ck 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rck ck clk 50
+vrst rst0 0 pwl(0 0 110n 0 110.2n {vdd})
+rrst rst0 rst_n 50
+vstart start0 0 pwl(0 0 560n 0 560.2n {vdd} 5u {vdd} 5.0002u 0)
+rstart start0 start 50
+vcal cal_req 0 0
+
+xctrl clk rst_n start cal_req h l sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 cmp_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid busy vddd 0 hemcyc_ctrl vdd={vdd}
+xcore vinp vinm vcm vcmi vrefp vrefm ibias clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 cmp_en h l vdda vddd 0 adc_core
+
+.control
+set num_threads=1
+save v(valid) v(busy) code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 i(vdda)
+* the controller drives no switch before its first clock edge, so there is no operating point
+* to find: the run starts from empty nodes and twelve clocks of reset settle the bias and cmfb
+tran 1n 9.15u uic
+rusage time
+meas tran tbusy when v(busy)=0.6 rise=1
+meas tran tvalid when v(valid)=0.6 rise=2
+meas tran iavdd avg i(vdda) from=$&tbusy to=$&tvalid
+let iavdd_ua = -1e6*iavdd
+echo "iavdd_ua = $&iavdd_ua"
+linearize v(valid) code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 
+wrdata code.txt v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+.endc
+.end

@@ -1,0 +1,35 @@
+hemcyc ota_offset: input offset of amp after a clocked reset, one mismatch sample
+
+* PH1 samples a zero input and PH2 puts C1 in feedback with Cc to vcmi, so the output holds the
+* offset times the noise gain (C1 + Cc + Cx) / C1, about 2.1 with 30 fF at X
+.param vcmi=0.45 noise_gain=2.1
+.include $ROOT/build/benches/offset.inc
+.include $ROOT/benches/levels.inc
+.include $ROOT/tests/cases/pixel_sf.sp
+
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+vddd vddd0 0 {vdd}
+rddd vddd0 vddd 0.5
+iref vdda ibias 5u
+xpix vinp vinm vcm pixel_sf vid=0
+vck ck 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+rck ck clk 50
+
+xbias ibias vcasn vcasp vbcm vdda 0 bias
+xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb vcmfb vcmfb vdda 0 amp
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rs rsb vdda vddd 0 swnet
+xcmp outp outm vrefp vrefm cmp_en clk h l vdda vddd 0 cmp15
+
+* PH2 begins at 225 ns and is held for two clocks
+.option rshunt=1e12
+.control
+set num_threads=1
+save v(outp) v(outm)
+tran 1n 324n
+let vd = v(outp)-v(outm)
+meas tran held find vd at=324n
+let vos_mv = 1000*held/noise_gain
+echo "vos_mv = $&vos_mv"
+.endc
+.end

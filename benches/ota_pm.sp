@@ -1,0 +1,135 @@
+hemcyc ota_pm: loop gain of amp in the networks of every phase, and bias start-up
+
+.param wlo=34059 whi=43690 vcmi=0.45
+.include $ROOT/build/benches/word.inc
+.include $ROOT/tests/cases/pixel_sf.sp
+
+* supplies, scaled by ctl for the start-up ramp
+vctl ctl 0 pwl(0 1 1 1)
+bsa sa 0 v=v(ctl)*vdd
+rsa sa vdda 0.5
+bsd sd 0 v=v(ctl)*vdd
+rsd sd vddd 0.5
+vamp vdda vdda_amp 0
+
+.include $ROOT/benches/levels.inc
+iref vdda_amp ibias 5u
+xpix vinp vinm vcm pixel_sf
+
+* clock, low while the ac runs
+vck ck 0 pulse(0 1 25n 0.2n 0.2n 24.8n 50n)
+bck ck1 0 v=v(ck)*v(ctl)*vdd
+rck ck1 clk 50
+
+* the column around amp
+xbias ibias vcasn vcasp vbcm vdda_amp 0 bias
+xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda_amp 0 amp
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rs rsb vdda vddd 0 swnet
+xcmp outp outm vrefp vrefm cmp_en clk h l vdda vddd 0 cmp15
+vcmpen cmp_en 0 0
+
+* tian probes: differential at the outputs, common mode at the cmfb node
+vpp opa outp dc 0 ac 0
+ipp 0 outp dc 0 ac 0
+vpm oma outm dc 0 ac 0 180
+ipm 0 outm dc 0 ac 0 180
+vpc cmo cmi dc 0 ac 0
+ipc 0 cmi dc 0 ac 0
+
+* x, s and the cmfb node held at their clocked levels through 1 GOhm, far above the loop impedances;
+* slow servos on the held levels keep the open-loop dc point off the rails and stay out of the ac band
+vhx hx 0 {vcmi}
+vhc hc 0 0.35
+bod od 0 v=v(opa)-v(oma)
+rod od odl 1g
+cod odl 0 1
+boc oc 0 v=(v(opa)+v(oma))/2-v(vcm)
+roc oc ocl 1g
+coc ocl 0 1
+bhxp hxp 0 v=v(hx)+v(odl)/2
+bhxm hxm 0 v=v(hx)-v(odl)/2
+bhc hcs 0 v=v(hc)+v(ocl)
+rhxp hxp xp 1g
+rhxm hxm xm 1g
+rhsp hx xsw.s_p 1g
+rhsm hx xsw.s_m 1g
+rhc hcs cmi 1g
+
+* a held capacitor floats on both plates: 1 TOhm from every node gives the operating point a level
+.option rshunt=1e12
+
+.control
+set num_threads=1
+rusage time
+save v(xp) v(xm) v(cmi) v(opa) v(oma)
+
+* clocked reset, for the levels that the ac runs hold
+tran 1n 0.5u
+meas tran xlevel avg v(xp) from=0.4u to=0.5u
+meas tran cmlevel avg v(cmi) from=0.4u to=0.5u
+set xlevel = "$&xlevel"
+set cmlevel = "$&cmlevel"
+rusage time
+
+set networks = ( ph2 ph3 ph5 ph6 ph8 ph9 phb phc pha )
+set wlo = ( 3110 4648 1286 33544 34058 5160 1062 4648 1035 )
+set whi = ( 43690 26282 8869 8784 9472 23040 43529 26266 43520 )
+foreach index 1 2 3 4 5 6 7 8 9
+  set network = $networks[$index]
+  alterparam wlo = $wlo[$index]
+  alterparam whi = $whi[$index]
+  reset
+  alter vhx dc = $xlevel
+  alter vhc dc = $cmlevel
+  op
+  let ocm = (v(opa)+v(oma))/2
+  let shift = 1000*(v(cmi)-v(hc))
+  echo "ocm_{$network}_v = $&ocm"
+  echo "cmfb_shift_{$network}_mv = $&shift"
+  if $index < 9
+    alter vpp acmag = 1
+    alter vpm acmag = 1
+    ac dec 40 100k 3g
+    let vb = (v(outp)-v(outm))/2
+    let ib = (i(vpp)-i(vpm))/2
+    wrdata loop_dm_{$network}_1.txt vb ib
+    alter vpp acmag = 0
+    alter vpm acmag = 0
+    alter ipp acmag = 1
+    alter ipm acmag = 1
+    ac dec 40 100k 3g
+    let vb = (v(outp)-v(outm))/2
+    let ib = (i(vpp)-i(vpm))/2
+    wrdata loop_dm_{$network}_2.txt vb ib
+    alter ipp acmag = 0
+    alter ipm acmag = 0
+  end
+  alter vpc acmag = 1
+  ac dec 40 100k 3g
+  let vb = v(cmi)
+  let ib = i(vpc)
+  wrdata loop_cm_{$network}_1.txt vb ib
+  alter vpc acmag = 0
+  alter ipc acmag = 1
+  ac dec 40 100k 3g
+  let vb = v(cmi)
+  let ib = i(vpc)
+  wrdata loop_cm_{$network}_2.txt vb ib
+  alter ipc acmag = 0
+end
+
+* start-up: both supplies ramp from 0 V in 1 us with the switch network clocked in reset; a current
+* average needs no tighter tolerance than 1e-3, which halves the time of this long run
+alterparam wlo = 34059
+alterparam whi = 43690
+reset
+alter @vctl[pwl] = [ 0 0 1u 1 ]
+option reltol=1e-3
+save i(vamp)
+tran 2n 11.05u
+meas tran early avg i(vamp) from=3u to=3.05u
+meas tran settled avg i(vamp) from=11u to=11.05u
+let startup_pct = 100*early/settled
+echo "startup_pct = $&startup_pct"
+.endc
+.end

@@ -1,0 +1,33 @@
+.subckt cmp15 inp inm vrefp vrefm cmp_en clk h l vdda vddd vss
+
+* strobe
+* the reset must start at least 0.5 ns after the rising edge, once the sampling
+* switches on inp and inm have opened, so clk is delayed twice and cmp_en, which
+* moves just after that edge, once more to keep it from cutting the strobe short
+xclk1 clk_1 clk vddd vss sg13g2_dlygate4sd3_1
+xclk2 clk_delayed clk_1 vddd vss sg13g2_dlygate4sd3_1
+xen1 en_1 cmp_en vddd vss sg13g2_dlygate4sd3_1
+xen2 en_2 en_1 vddd vss sg13g2_dlygate4sd3_1
+xen3 en_delayed en_2 vddd vss sg13g2_dlygate4sd3_1
+xstrobe strobe clk_delayed en_delayed vddd vss sg13g2_nor2b_1
+cw_strobe strobe vss 3f
+
+* latches
+xhi inp inm vrefp vrefm strobe hi_outp hi_outm vdda vss latch
+xlo inp inm vrefm vrefp strobe lo_outp lo_outm vdda vss latch
+
+* hold until the next decision
+* each latch output drives one inverter, so its load does not depend on the stored bit
+xhset h_set hi_outm vddd vss sg13g2_inv_1
+xhreset h_reset hi_outp vddd vss sg13g2_inv_1
+xlset l_set lo_outm vddd vss sg13g2_inv_1
+xlreset l_reset lo_outp vddd vss sg13g2_inv_1
+xh h h_reset h_n vddd vss sg13g2_nor2_1
+xhn h_n h_set h vddd vss sg13g2_nor2_1
+xl l l_reset l_n vddd vss sg13g2_nor2_1
+xln l_n l_set l vddd vss sg13g2_nor2_1
+
+* wiring
+cw_h h vss 5f
+cw_l l vss 5f
+.ends

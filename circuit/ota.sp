@@ -1,0 +1,38 @@
+.subckt ota xp xm outp outm vcmfb nb vcasn vcasp vdda vss
+
+* fvf a, replica of xm, sources m1
+xmfa nca xm na na sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xmsa nca nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmba na nca vdda vdda sg13_lv_pmos w=0.6u l=0.3u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+
+* fvf b, replica of xp, sources m2
+xmfb ncb xp nbb nbb sg13_lv_pmos w=4u l=0.25u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xmsb ncb nb vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmbb nbb ncb vdda vdda sg13_lv_pmos w=0.6u l=0.3u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+
+* class-ab input pair, twice the follower
+xm1 d1 xp na na sg13_lv_pmos w=8u l=0.25u ng=2 as=1.36p ad=1.36p ps=10.7u pd=10.7u
+xm2 d2 xm nbb nbb sg13_lv_pmos w=8u l=0.25u ng=2 as=1.36p ad=1.36p ps=10.7u pd=10.7u
+xmd1 d1 d1 vss vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmd2 d2 d2 vss vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* turnaround to the pmos sources
+xmt1 t1 d1 vss vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmt2 t2 d2 vss vss sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmu1 t1 t1 vdda vdda sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xmu2 t2 t2 vdda vdda sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+
+* output p: source follows m1, sink follows m2
+xmop pp t1 vdda vdda sg13_lv_pmos w=8u l=0.3u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
+xmcp outp vcasp pp vdda sg13_lv_pmos w=16u l=0.3u ng=4 as=2.72p ad=2.72p ps=22u pd=22u
+xmnp outp vcasn np vss sg13_lv_nmos w=8u l=0.3u ng=4 as=1.36p ad=1.36p ps=12u pd=12u
+xmsp np d2 vss vss sg13_lv_nmos w=3u l=0.3u ng=2 as=0.68p ad=0.68p ps=6u pd=6u
+xmcmp np vcmfb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+
+* output m: source follows m2, sink follows m1
+xmom pm t2 vdda vdda sg13_lv_pmos w=8u l=0.3u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
+xmcm outm vcasp pm vdda sg13_lv_pmos w=16u l=0.3u ng=4 as=2.72p ad=2.72p ps=22u pd=22u
+xmnm outm vcasn nm vss sg13_lv_nmos w=8u l=0.3u ng=4 as=1.36p ad=1.36p ps=12u pd=12u
+xmsm nm d1 vss vss sg13_lv_nmos w=3u l=0.3u ng=2 as=0.68p ad=0.68p ps=6u pd=6u
+xmcmm nm vcmfb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+.ends

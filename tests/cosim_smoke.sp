@@ -1,0 +1,110 @@
+hemcyc controller cosimulation smoke test
+
+.include $ROOT/rtl/hemcyc_ctrl.sp
+
+* supplies and bench inputs
+vddd vddd 0 1.2
+vss vss 0 0
+vclk clk 0 pulse(0 1.2 20n 0.2n 0.2n 24.8n 50n)
+vrst rst_n 0 pwl(0 0 55n 0 55.2n 1.2)
+vstart start 0 pwl(0 0 55n 0 55.2n 1.2 105n 1.2 105.2n 0)
+vcal cal_req 0 0
+
+* zero input, every decision h=0 l=1
+xctrl clk rst_n start cal_req vss vddd
++ sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15
++ sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31
++ cmp_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid busy vddd vss
++ hemcyc_ctrl
+
+.control
+set num_threads=1
+save clk sw1 sw31 cmp_en valid busy code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+tran 0.1n 4400n
+
+* rising edges after reset
+let n = length(time)
+let late = time[1,n-1] gt 60n
+let sr_rises = mean(late and (v(sw1)[1,n-1] gt 0.6) and (v(sw1)[0,n-2] le 0.6)) * (n - 1)
+let q2z_rises = mean(late and (v(sw31)[1,n-1] gt 0.6) and (v(sw31)[0,n-2] le 0.6)) * (n - 1)
+let cmp_rises = mean(late and (v(cmp_en)[1,n-1] gt 0.6) and (v(cmp_en)[0,n-2] le 0.6)) * (n - 1)
+
+* PH1 starts at the second rising clock edge, so PH3 and PH4 start at the fourth and fifth and
+* valid rises at the 86th. A failed measure keeps its old value, so each is preset to -1.
+let busy_width = -1
+let valid_after_ph1 = -1
+let valid_width = -1
+let delay_sr_fall = -1
+let delay_sr_rise = -1
+let delay_q2z_fall = -1
+let delay_cmp_rise = -1
+let delay_valid_rise = -1
+let delay_busy_fall = -1
+let delay_code_rise = -1
+meas tran busy_width trig v(busy) val=0.6 rise=1 targ v(busy) val=0.6 fall=1
+meas tran valid_after_ph1 trig v(busy) val=0.6 rise=1 targ v(valid) val=0.6 rise=1
+meas tran valid_width trig v(valid) val=0.6 rise=1 targ v(valid) val=0.6 fall=1
+meas tran delay_sr_fall trig v(clk) val=0.6 rise=4 targ v(sw1) val=0.6 fall=1
+meas tran delay_sr_rise trig v(clk) val=0.6 rise=5 targ v(sw1) val=0.6 rise=2
+meas tran delay_q2z_fall trig v(clk) val=0.6 rise=4 targ v(sw31) val=0.6 fall=1
+meas tran delay_cmp_rise trig v(clk) val=0.6 rise=4 targ v(cmp_en) val=0.6 rise=1
+meas tran delay_valid_rise trig v(clk) val=0.6 rise=86 targ v(valid) val=0.6 rise=1
+meas tran delay_busy_fall trig v(clk) val=0.6 rise=86 targ v(busy) val=0.6 fall=1
+meas tran delay_code_rise trig v(clk) val=0.6 rise=86 targ v(code0) val=0.6 rise=1
+
+* code in the middle of valid
+let valid_rise = -1
+meas tran valid_rise when v(valid)=0.6 rise=1
+let t_code = valid_rise + 25n
+let code = 0
+meas tran bit0 find v(code0) at=$&t_code
+meas tran bit1 find v(code1) at=$&t_code
+meas tran bit2 find v(code2) at=$&t_code
+meas tran bit3 find v(code3) at=$&t_code
+meas tran bit4 find v(code4) at=$&t_code
+meas tran bit5 find v(code5) at=$&t_code
+meas tran bit6 find v(code6) at=$&t_code
+meas tran bit7 find v(code7) at=$&t_code
+meas tran bit8 find v(code8) at=$&t_code
+meas tran bit9 find v(code9) at=$&t_code
+let code = (bit0 gt 0.6) + 2 * (bit1 gt 0.6) + 4 * (bit2 gt 0.6) + 8 * (bit3 gt 0.6)
+let code = code + 16 * (bit4 gt 0.6) + 32 * (bit5 gt 0.6) + 64 * (bit6 gt 0.6)
+let code = code + 128 * (bit7 gt 0.6) + 256 * (bit8 gt 0.6) + 512 * (bit9 gt 0.6)
+
+echo "sr rising edges   $&sr_rises (28)"
+echo "q2z rising edges  $&q2z_rises (10)"
+echo "cmp_en rising     $&cmp_rises (10)"
+echo "code              $&code (511)"
+echo "busy width        $&busy_width (4.2e-06)"
+echo "valid after PH1   $&valid_after_ph1 (4.2e-06)"
+echo "valid width       $&valid_width (5e-08)"
+echo "delay sr fall     $&delay_sr_fall"
+echo "delay sr rise     $&delay_sr_rise"
+echo "delay q2z fall    $&delay_q2z_fall"
+echo "delay cmp_en rise $&delay_cmp_rise"
+echo "delay valid rise  $&delay_valid_rise"
+echo "delay busy fall   $&delay_busy_fall"
+echo "delay code0 rise  $&delay_code_rise"
+
+let bad = (abs(sr_rises - 28) gt 0.5) + (abs(q2z_rises - 10) gt 0.5) + (abs(cmp_rises - 10) gt 0.5)
+let bad = bad + (abs(code - 511) gt 0.5)
+let bad = bad + (abs(busy_width - 4.2u) gt 1n) + (abs(valid_after_ph1 - 4.2u) gt 1n)
+let bad = bad + (abs(valid_width - 50n) gt 1n)
+let delays = vector(7)
+let delays[0] = delay_sr_fall
+let delays[1] = delay_sr_rise
+let delays[2] = delay_q2z_fall
+let delays[3] = delay_cmp_rise
+let delays[4] = delay_valid_rise
+let delays[5] = delay_busy_fall
+let delays[6] = delay_code_rise
+let bad = bad + mean((delays lt 0.3n) or (delays gt 0.8n)) * 7
+if bad > 0
+  echo "cosim smoke failed"
+  quit 1
+end
+echo "cosim smoke passed"
+quit 0
+.endc
+
+.end

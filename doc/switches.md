@@ -1,0 +1,92 @@
+# Switch network
+
+Each side of the column (p and m) holds seven equal capacitors of 300 fF (cap_cmim, 14.1 um square):
+C1, C2, C3, C4, CR1, CR2 and the correction capacitor Cc. X is the OTA input of that side and S the
+node between Cc and the capacitors on the summing side. Cc sits permanently between X and S. Each
+capacitor has a summing plate (the top plate, on X, S or vcmi) and a free plate (the bottom plate, on
+the input, the output, a reference or vcm).
+
+| Capacitor | Summing plate goes to | Free plate goes to |
+|---|---|---|
+| C1 | X or vcmi | vin, out, VR or vcm |
+| C2 | S or vcmi | vin, out, VR or vcm |
+| C3 | X or vcmi | out or vcm |
+| C4 | S or vcmi | out or vcm |
+| CR1 | X or vcmi | out or vcm |
+| CR2 | S or vcmi | out or vcm |
+
+## Control word
+
+The controller drives 32 switch bits and the comparator enable. A bit at 1 closes its switch on both
+sides. VR is applied through b1p, b1n, b1z (C1) and b2p, b2n, b2z (C2): p puts vrefp on the p side
+and vrefm on the m side (VR = +Vref), n the reverse (VR = -Vref), z puts vcm on both (VR = 0).
+
+| Bit | Name | Switch |
+|---|---|---|
+| 0 | xr | X to vcmi on both sides, outp to outm, CMFB refresh |
+| 1 | sr | S to vcmi |
+| 2 | a1x | C1 summing plate to X |
+| 3 | a1c | C1 summing plate to vcmi |
+| 4 | b1i | C1 free plate to vin (vinp, vinm) |
+| 5 | b1o | C1 free plate to out (outp, outm) |
+| 6 | b1p | C1 free plate to +VR |
+| 7 | b1n | C1 free plate to -VR |
+| 8 | b1z | C1 free plate to vcm |
+| 9 | a2s | C2 summing plate to S |
+| 10 | a2c | C2 summing plate to vcmi |
+| 11 | b2i | C2 free plate to vin |
+| 12 | b2o | C2 free plate to out |
+| 13 | b2p | C2 free plate to +VR |
+| 14 | b2n | C2 free plate to -VR |
+| 15 | b2z | C2 free plate to vcm |
+| 16 | a3x | C3 summing plate to X |
+| 17 | a3c | C3 summing plate to vcmi |
+| 18 | b3o | C3 free plate to out |
+| 19 | b3z | C3 free plate to vcm |
+| 20 | a4s | C4 summing plate to S |
+| 21 | a4c | C4 summing plate to vcmi |
+| 22 | b4o | C4 free plate to out |
+| 23 | b4z | C4 free plate to vcm |
+| 24 | r1x | CR1 summing plate to X |
+| 25 | r1c | CR1 summing plate to vcmi |
+| 26 | q1o | CR1 free plate to out |
+| 27 | q1z | CR1 free plate to vcm |
+| 28 | r2s | CR2 summing plate to S |
+| 29 | r2c | CR2 summing plate to vcmi |
+| 30 | q2o | CR2 free plate to out |
+| 31 | q2z | CR2 free plate to vcm |
+
+cmp_en is high in PH3 and PHC. The comparator strobes while cmp_en is high and clk is low.
+
+## Phases
+
+A conversion runs PH1 to PH3 once and PH4 to PHC nine times. Every phase lasts one clock. The bits
+that are closed in each phase are listed below, and every other bit is open. A capacitor with both
+plates open holds its charge. VR stands for p, n or z from the decision registered at the start of PH4.
+
+| Phase | Closed | Action |
+|---|---|---|
+| idle | xr sr a1c b1z a2c b2z a3c b3z a4c b4z r1c q1z r2c q2z | every capacitor empty |
+| PH1 | xr sr a1c b1i a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z | reset, C1 samples vin, C2 tracks vin |
+| PH2 | sr a1x b1o a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z | C1 in feedback, Cc stores the error, C2 tracks vin |
+| PH3 | a1c b1o a2s b2o a3c b3z a4c b4z r1c q1o r2c q2o | C2 in feedback through Cc, C1 CR1 CR2 sample, decision |
+| PH4 | xr sr a1c a2c a3c b3z a4c b4z r1c r2c | reset, C3 and C4 emptied, C1 C2 CR1 CR2 hold |
+| PH5 | sr a1x b1(VR) a2c a3x b3o a4c b4z r1c r2c | C1's charge (Vres - VR) moves to C3, Cc stores |
+| PH6 | a1c b1z a2s b2(VR) a4s b4o r1c r2c | C2's charge moves to C4 through Cc, C3 holds |
+| PH7 | xr sr a1c b1z a2c b2z r1c r2c | reset, C3 C4 CR1 CR2 hold |
+| PH8 | sr a1c b1z a2c b2z r1x q1o r2c | CR1 in feedback, Cc stores |
+| PH9 | a1c b1o a2c b2o r1c q1z r2s q2o | CR2 in feedback through Cc, C1 and C2 sample |
+| PHA | xr sr a1c a2c r1c q1z r2c q2z | reset, C1 C2 C3 C4 hold |
+| PHB | sr a1x b1o a2c a3x b3z r1c q1z r2c q2z | C3's charge returns to C1, Cc stores |
+| PHC | a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o | C4's charge returns to C2 through Cc, C1 CR1 CR2 sample, decision |
+
+In a conversion with cal_req set, b1z and b2z take the place of b1i and b2i in PH1 and PH2, so both
+sampling capacitors see vcm (input shorted).
+
+## Timing
+
+The controller's outputs change shortly after the rising clock edge. A gate pulse built from clk in
+the driver section of swnet holds every switch open from the rising edge until 1 to 2 ns later, so the
+old switches open at once and the new ones close when the pulse ends. The summing-plate switches
+(xr's X switch, sr, a*, r*) open on the first gate, and the free-plate switches (b*, q*, the output
+short and the CMFB refresh) on a copy delayed by about 0.3 ns, so a summing plate always opens first.
