@@ -2,7 +2,7 @@ hemcyc ota_offset: input offset of amp after a clocked reset, one mismatch sampl
 
 * PH1 samples a zero input and PH2 puts C1 in feedback with Cc to vcmi, so the output holds the
 * offset times the noise gain (C1 + Cc + Cx) / C1, about 2.1 with 30 fF at X
-.param vcmi=0.45 noise_gain=2.1
+.param vcmi=0.45
 .include $ROOT/build/benches/offset.inc
 .include $ROOT/benches/levels.inc
 .include $ROOT/tests/cases/pixel_sf.sp
@@ -29,7 +29,7 @@ save v(outp) v(outm)
 tran 1n 324n
 let vd = v(outp)-v(outm)
 meas tran held find vd at=324n
-let vos_mv = 1000*held/noise_gain
+let vos_mv = 1000*held/2.1
 echo "vos_mv = $&vos_mv"
 .endc
 .end

@@ -64,14 +64,14 @@ module hemcyc_ctrl (
       PH1:     return XR | SR | A1C | b1_in | A2C | b2_in | A3C | B3Z | A4C | B4Z | R1C | Q1Z | R2C | Q2Z;
       PH2:     return SR | A1X | B1O | A2C | b2_in | A3C | B3Z | A4C | B4Z | R1C | Q1Z | R2C | Q2Z;
       PH3:     return A1C | B1O | A2S | B2O | A3C | B3Z | A4C | B4Z | R1C | Q1O | R2C | Q2O;
-      PH4:     return XR | SR | A1C | A2C | A3C | B3Z | A4C | B4Z | R1C | R2C;
-      PH5:     return SR | A1X | b1_vr | A2C | A3X | B3O | A4C | B4Z | R1C | R2C;
-      PH6:     return A1C | B1Z | A2S | b2_vr | A4S | B4O | R1C | R2C;
-      PH7:     return XR | SR | A1C | B1Z | A2C | B2Z | R1C | R2C;
-      PH8:     return SR | A1C | B1Z | A2C | B2Z | R1X | Q1O | R2C;
+      PH4:     return XR | SR | A3C | B3Z | A4C | B4Z;
+      PH5:     return SR | A1X | b1_vr | A3X | B3O | A4C | B4Z;
+      PH6:     return A1C | B1Z | A2S | b2_vr | A4S | B4O;
+      PH7:     return XR | SR | A1C | B1Z | A2C | B2Z;
+      PH8:     return SR | A1C | B1Z | A2C | B2Z | R1X | Q1O;
       PH9:     return A1C | B1O | A2C | B2O | R1C | Q1Z | R2S | Q2O;
-      PHA:     return XR | SR | A1C | A2C | R1C | Q1Z | R2C | Q2Z;
-      PHB:     return SR | A1X | B1O | A2C | A3X | B3Z | R1C | Q1Z | R2C | Q2Z;
+      PHA:     return XR | SR | R1C | Q1Z | R2C | Q2Z;
+      PHB:     return SR | A1X | B1O | A3X | B3Z | R1C | Q1Z | R2C | Q2Z;
       PHC:     return A1C | B1O | A2S | B2O | A3C | B3Z | A4S | B4Z | R1C | Q1O | R2C | Q2O;
       default: return XR | SR | A1C | B1Z   | A2C | B2Z   | A3C | B3Z | A4C | B4Z | R1C | Q1Z | R2C | Q2Z;
     endcase

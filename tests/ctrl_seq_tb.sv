@@ -32,14 +32,14 @@ module ctrl_seq_tb;
     "xr sr a1c b1i a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z",
     "sr a1x b1o a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z",
     "a1c b1o a2s b2o a3c b3z a4c b4z r1c q1o r2c q2o",
-    "xr sr a1c a2c a3c b3z a4c b4z r1c r2c",
-    "sr a1x b1(VR) a2c a3x b3o a4c b4z r1c r2c",
-    "a1c b1z a2s b2(VR) a4s b4o r1c r2c",
-    "xr sr a1c b1z a2c b2z r1c r2c",
-    "sr a1c b1z a2c b2z r1x q1o r2c",
+    "xr sr a3c b3z a4c b4z",
+    "sr a1x b1(VR) a3x b3o a4c b4z",
+    "a1c b1z a2s b2(VR) a4s b4o",
+    "xr sr a1c b1z a2c b2z",
+    "sr a1c b1z a2c b2z r1x q1o",
     "a1c b1o a2c b2o r1c q1z r2s q2o",
-    "xr sr a1c a2c r1c q1z r2c q2z",
-    "sr a1x b1o a2c a3x b3z r1c q1z r2c q2z",
+    "xr sr r1c q1z r2c q2z",
+    "sr a1x b1o a3x b3z r1c q1z r2c q2z",
     "a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o"
   };
 

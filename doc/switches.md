@@ -62,7 +62,9 @@ cmp_en is high in PH3 and PHC. The comparator strobes while cmp_en is high and c
 
 A conversion runs PH1 to PH3 once and PH4 to PHC nine times. Every phase lasts one clock. The bits
 that are closed in each phase are listed below, and every other bit is open. A capacitor with both
-plates open holds its charge. VR stands for p, n or z from the decision registered at the start of PH4.
+plates open holds its charge, and every capacitor holds that way: a summing plate that went back to
+vcmi while its free plate floats would take the charge that the free-plate switch injected when it
+opened. VR stands for p, n or z from the decision registered at the start of PH4.
 
 | Phase | Closed | Action |
 |---|---|---|
@@ -70,14 +72,14 @@ plates open holds its charge. VR stands for p, n or z from the decision register
 | PH1 | xr sr a1c b1i a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z | reset, C1 samples vin, C2 tracks vin |
 | PH2 | sr a1x b1o a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z | C1 in feedback, Cc stores the error, C2 tracks vin |
 | PH3 | a1c b1o a2s b2o a3c b3z a4c b4z r1c q1o r2c q2o | C2 in feedback through Cc, C1 CR1 CR2 sample, decision |
-| PH4 | xr sr a1c a2c a3c b3z a4c b4z r1c r2c | reset, C3 and C4 emptied, C1 C2 CR1 CR2 hold |
-| PH5 | sr a1x b1(VR) a2c a3x b3o a4c b4z r1c r2c | C1's charge (Vres - VR) moves to C3, Cc stores |
-| PH6 | a1c b1z a2s b2(VR) a4s b4o r1c r2c | C2's charge moves to C4 through Cc, C3 holds |
-| PH7 | xr sr a1c b1z a2c b2z r1c r2c | reset, C3 C4 CR1 CR2 hold |
-| PH8 | sr a1c b1z a2c b2z r1x q1o r2c | CR1 in feedback, Cc stores |
+| PH4 | xr sr a3c b3z a4c b4z | reset, C3 and C4 emptied, C1 C2 CR1 CR2 hold |
+| PH5 | sr a1x b1(VR) a3x b3o a4c b4z | C1's charge (Vres - VR) moves to C3, Cc stores |
+| PH6 | a1c b1z a2s b2(VR) a4s b4o | C2's charge moves to C4 through Cc, C3 holds |
+| PH7 | xr sr a1c b1z a2c b2z | reset, C3 C4 CR1 CR2 hold |
+| PH8 | sr a1c b1z a2c b2z r1x q1o | CR1 in feedback, Cc stores |
 | PH9 | a1c b1o a2c b2o r1c q1z r2s q2o | CR2 in feedback through Cc, C1 and C2 sample |
-| PHA | xr sr a1c a2c r1c q1z r2c q2z | reset, C1 C2 C3 C4 hold |
-| PHB | sr a1x b1o a2c a3x b3z r1c q1z r2c q2z | C3's charge returns to C1, Cc stores |
+| PHA | xr sr r1c q1z r2c q2z | reset, C1 C2 C3 C4 hold |
+| PHB | sr a1x b1o a3x b3z r1c q1z r2c q2z | C3's charge returns to C1, Cc stores |
 | PHC | a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o | C4's charge returns to C2 through Cc, C1 CR1 CR2 sample, decision |
 
 In a conversion with cal_req set, b1z and b2z take the place of b1i and b2i in PH1 and PH2, so both
@@ -88,5 +90,6 @@ sampling capacitors see vcm (input shorted).
 The controller's outputs change shortly after the rising clock edge. A gate pulse built from clk in
 the driver section of swnet holds every switch open from the rising edge until 1 to 2 ns later, so the
 old switches open at once and the new ones close when the pulse ends. The summing-plate switches
-(xr's X switch, sr, a*, r*) open on the first gate, and the free-plate switches (b*, q*, the output
-short and the CMFB refresh) on a copy delayed by about 0.3 ns, so a summing plate always opens first.
+(xr's X switch, sr, a*, r*) open with the gate, and the free-plate switches (b*, q*, the output
+short and the CMFB refresh) about 0.3 ns later through a delay cell behind each bit's gating NAND,
+so a summing plate always opens first and every enable is low before the word changes.
