@@ -61,7 +61,7 @@ $(BUILD)/benches/settle.inc: benches/phase_pwl.py
 
 $(BUILD)/benches/offset.inc: benches/phase_pwl.py
 	mkdir -p $(dir $@)
-	python3 benches/phase_pwl.py pwl idle:4 ph1 ph2:2 > $@
+	python3 benches/phase_pwl.py pwl idle:2 ph1 ph2:2 > $@
 
 unit:
 	python3 -m pytest -q tests
@@ -70,3 +70,15 @@ unit:
 test: cosim benches unit rtl-test cosim-smoke
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; done; exit $$status
+
+# recorded runs, outside CI; results go to doc/design_notes.md
+.PHONY: record-b2b record-ron record-leak
+
+record-b2b: cosim benches
+	signoff sim signoff/hemcyc.toml adc_b2b --corner tt
+
+record-ron:
+	signoff sim signoff/hemcyc.toml ron --corner ss_cold
+
+record-leak:
+	signoff sim signoff/hemcyc.toml leak --corner ff_hot

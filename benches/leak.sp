@@ -24,7 +24,7 @@ xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 s
 
 vcm_level vcm_level 0 0.6
 rvcm vcm_level vcm 50
-vcmi_level vcmi_level 0 0.4
+vcmi_level vcmi_level 0 0.45
 rvcmi vcmi_level vcmi 50
 vrefp_level vrefp_level 0 0.8
 rvrefp vrefp_level vrefp 50
@@ -34,10 +34,10 @@ rin_p vcm_level vinp 100
 rin_m vcm_level vinm 100
 
 * no OTA here, so X and the outputs are held through 2 kOhm, near its closed-loop impedance
-vhold_p hold_p 0 0.4
+vhold_p hold_p 0 0.45
 rhold_p hold_p xp 2k
 cgate_p xp 0 18f $ OTA input gate, bringing X to 30 fF
-vhold_m hold_m 0 0.4
+vhold_m hold_m 0 0.45
 rhold_m hold_m xm 2k
 cgate_m xm 0 18f
 vout_p drive_p 0 pwl(0 {0.6+sign*0.2} {swing} {0.6+sign*0.2} {swing+tedge} {0.6-sign*0.2})
@@ -59,14 +59,14 @@ rclk clk_source clk 50
 xword0 sw0 word p0=1 p1=0 p2=1 p3=0 p4=0 p5=1 p6=0 p7=0 p8=1 p9=0 $ xr
 xword1 sw1 word p0=1 p1=0 p2=1 p3=1 p4=0 p5=1 p6=1 p7=0 p8=1 p9=1 $ sr
 xword2 sw2 word p0=0 p1=0 p2=0 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=1 $ a1x
-xword3 sw3 word p0=1 p1=1 p2=1 p3=0 p4=1 p5=1 p6=1 p7=1 p8=1 p9=0 $ a1c
+xword3 sw3 word p0=1 p1=1 p2=0 p3=0 p4=1 p5=1 p6=1 p7=1 p8=0 p9=0 $ a1c
 xword4 sw4 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b1i
 xword5 sw5 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=1 $ b1o
 xword6 sw6 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b1p
 xword7 sw7 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b1n
 xword8 sw8 word p0=1 p1=0 p2=0 p3=1 p4=1 p5=1 p6=1 p7=0 p8=0 p9=0 $ b1z
 xword9 sw9 word p0=0 p1=1 p2=0 p3=0 p4=1 p5=0 p6=0 p7=0 p8=0 p9=0 $ a2s
-xword10 sw10 word p0=1 p1=0 p2=1 p3=1 p4=0 p5=1 p6=1 p7=1 p8=1 p9=1 $ a2c
+xword10 sw10 word p0=1 p1=0 p2=0 p3=0 p4=0 p5=1 p6=1 p7=1 p8=0 p9=0 $ a2c
 xword11 sw11 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b2i
 xword12 sw12 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=0 $ b2o
 xword13 sw13 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b2p
@@ -81,11 +81,11 @@ xword21 sw21 word p0=1 p1=1 p2=1 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ a4c
 xword22 sw22 word p0=0 p1=0 p2=0 p3=0 p4=1 p5=0 p6=0 p7=0 p8=0 p9=0 $ b4o
 xword23 sw23 word p0=1 p1=1 p2=1 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b4z
 xword24 sw24 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=1 p7=0 p8=0 p9=0 $ r1x
-xword25 sw25 word p0=1 p1=1 p2=1 p3=1 p4=1 p5=1 p6=0 p7=1 p8=1 p9=1 $ r1c
+xword25 sw25 word p0=1 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=1 p9=1 $ r1c
 xword26 sw26 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=1 p7=0 p8=0 p9=0 $ q1o
 xword27 sw27 word p0=1 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=1 p9=1 $ q1z
 xword28 sw28 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=0 $ r2s
-xword29 sw29 word p0=1 p1=1 p2=1 p3=1 p4=1 p5=1 p6=1 p7=0 p8=1 p9=1 $ r2c
+xword29 sw29 word p0=1 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=1 p9=1 $ r2c
 xword30 sw30 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=0 $ q2o
 xword31 sw31 word p0=1 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=1 p9=1 $ q2z
 

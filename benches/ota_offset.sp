@@ -21,14 +21,14 @@ xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb vcmfb vcmfb vdda 0 amp
 xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rs rsb vdda vddd 0 swnet
 xcmp outp outm vrefp vrefm cmp_en clk h l vdda vddd 0 cmp15
 
-* PH2 begins at 225 ns and is held for two clocks
+* PH2 begins at 125 ns and is held for two clocks
 .option rshunt=1e12
 .control
 set num_threads=1
 save v(outp) v(outm)
-tran 1n 324n
+tran 1n 225n
 let vd = v(outp)-v(outm)
-meas tran held find vd at=324n
+meas tran held find vd at=224n
 let vos_mv = 1000*held/2.1
 echo "vos_mv = $&vos_mv"
 .endc

@@ -36,27 +36,29 @@ ipm 0 outm dc 0 ac 0 180
 vpc cmo cmi dc 0 ac 0
 ipc 0 cmi dc 0 ac 0
 
-* x, s and the cmfb node held at their clocked levels through 1 GOhm, far above the loop impedances;
-* slow servos on the held levels keep the open-loop dc point off the rails and stay out of the ac band
+* x, s and the cmfb node held at their clocked levels through 10 MOhm, far above the loop impedances
+* near crossover and far below rshunt; slow servos on the held levels keep the open-loop dc point
+* off the rails and stay out of the ac band
 vhx hx 0 {vcmi}
 vhc hc 0 0.35
 bod od 0 v=v(opa)-v(oma)
-rod od odl 1g
+rod od odl 10meg
 cod odl 0 1
 boc oc 0 v=(v(opa)+v(oma))/2-v(vcm)
-roc oc ocl 1g
+roc oc ocl 10meg
 coc ocl 0 1
 bhxp hxp 0 v=v(hx)+v(odl)/2
 bhxm hxm 0 v=v(hx)-v(odl)/2
 bhc hcs 0 v=v(hc)+v(ocl)
-rhxp hxp xp 1g
-rhxm hxm xm 1g
-rhsp hx xsw.s_p 1g
-rhsm hx xsw.s_m 1g
-rhc hcs cmi 1g
+rhxp hxp xp 10meg
+rhxm hxm xm 10meg
+rhsp hx xsw.s_p 10meg
+rhsm hx xsw.s_m 10meg
+rhc hcs cmi 10meg
 
-* a held capacitor floats on both plates: 1 TOhm from every node gives the operating point a level
-.option rshunt=1e12
+* a held capacitor floats on both plates: 10 GOhm from every node gives the operating point a level
+* (1 TOhm was too weak for it to converge in PH5 and PH8), still 50 Hz against 300 fF
+.option rshunt=1e10
 
 .control
 set num_threads=1
@@ -89,7 +91,7 @@ foreach index 1 2 3 4 5 6 7 8 9
   if $index < 9
     alter vpp acmag = 1
     alter vpm acmag = 1
-    ac dec 40 100k 3g
+    ac dec 40 1meg 3g
     let vb = (v(outp)-v(outm))/2
     let ib = (i(vpp)-i(vpm))/2
     wrdata loop_dm_{$network}_1.txt vb ib
@@ -97,7 +99,7 @@ foreach index 1 2 3 4 5 6 7 8 9
     alter vpm acmag = 0
     alter ipp acmag = 1
     alter ipm acmag = 1
-    ac dec 40 100k 3g
+    ac dec 40 1meg 3g
     let vb = (v(outp)-v(outm))/2
     let ib = (i(vpp)-i(vpm))/2
     wrdata loop_dm_{$network}_2.txt vb ib
@@ -105,13 +107,13 @@ foreach index 1 2 3 4 5 6 7 8 9
     alter ipm acmag = 0
   end
   alter vpc acmag = 1
-  ac dec 40 100k 3g
+  ac dec 40 1meg 3g
   let vb = v(cmi)
   let ib = i(vpc)
   wrdata loop_cm_{$network}_1.txt vb ib
   alter vpc acmag = 0
   alter ipc acmag = 1
-  ac dec 40 100k 3g
+  ac dec 40 1meg 3g
   let vb = v(cmi)
   let ib = i(vpc)
   wrdata loop_cm_{$network}_2.txt vb ib

@@ -32,7 +32,17 @@ signoff/pending with their reasons.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-RESULTS
+| Codes for -0.32, 0, +0.32 V, offset register at zero | 102, 511, 920 at tt, ss_cold and ff_hot (ideal 102, 511, 921) | within 3 LSB | adc_dc, signoff run, schematic |
+| DC error, worst of nine conversions | 1 LSB | 3 LSB | adc_dc at tt, ss_cold, ff_hot, signoff run, schematic |
+| Analog supply current | 114.2 uA at tt (89.7 at ss_cold, 143.5 at ff_hot) | 150 uA at tt | adc_dc, signoff run, schematic |
+| Phase margin, PH3 and PH9, differential and common mode | 78.7 deg least at tt, 76.2 deg at ff_hot | 55 deg | ac part of ota_pm at tt, ss_cold, ff_hot, signoff sim, schematic |
+| Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 67.3 deg least at tt (PH8), 65.5 deg at ff_hot | 55 deg, project row | ac part of ota_pm, signoff sim, schematic |
+| Bias start-up, current 2 us after a supply ramp against 10 us after | 100.0 % at tt, ss_cold and ff_hot | 90 to 110 % | ota_pm, signoff sim (tt, ss_cold) and signoff run (ff_hot), schematic |
+| Residue settling 25 ns into PHC | 7.47 mV at ss_cold (2.92 mV at tt) | 0.2 mV (open) | ota_settle, signoff run, schematic |
+| Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 19.9 mV high, 23.6 mV low at ss_cold (worst corner) | 60 mV | cmp_thr at tt, ss_cold, ff_hot, signoff run, schematic |
+| OTA offset, sigma of 30 samples (printed) | 0.15 mV at tt | none | ota_offset, signoff run, schematic |
+| Input sampling error on C2, worst previous residue | 0.93 LSB at tt, 1.34 LSB at ss_cold | 0.5 LSB (open), project row | sampling, signoff run, schematic |
+| CPU time of one whole-column conversion | 951 to 971 s of one thread | 2 min budget (over) | adc_dc at tt |
 
 ## Ports
 

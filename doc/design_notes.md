@@ -24,6 +24,51 @@ feedback device's gm over the gate capacitance at its gate, so the same W/L at a
 took about 1 uA instead of 5 uA. The input current's own diode now feeds the sinks directly (the
 amp's nb port is the bias cell's ibias node).
 
+## Switch network
+
+**Holds that took the free-plate charge.** The first phase table put a holding capacitor's
+summing plate back on vcmi while its free plate floated (C1 and C2 in PH4 and PHA, CR1 and CR2
+from PH4 to PH8). The gate pulse opens the summing plate first, but it closes again 1.5 ns later,
+and then the charge that the free-plate switch injected on opening becomes part of the held
+charge. CR1 held -0.41978 V for -0.4 V at ff_hot (leak bench in its first form), and the PHC
+residue for a +0.4 V input came out at 441.3 mV for 400 mV (ota_settle, tt). Every capacitor now
+holds with both plates open, so the summing-plate charge stays frozen from the moment its switch
+opened. The same residue is now 402.96 mV (ota_settle, tt), and the hold leakage of CR1 falls from
+0.144 to 0.026 LSB (a run-folder variant of the leak bench at ff_hot).
+
+**Input sampling error over 0.5 LSB.** The charge on C2 after PH2 is 0.93 LSB from the input in
+the worst case (previous residue -0.4 V, input +0.4 V) at tt and 1.27 LSB at ss_cold (sampling).
+The error is the pixel line's settling, not the switch resistance. C1 and C2 together kick the
+line by about 0.15 V per side at the start of PH1, and Rsf (10 kOhm) with Ccol (1 pF), C1, C2 and
+about 70 fF of switch junctions gives a time constant of about 17 ns, so the two clocks of
+tracking leave about 0.3 % of the kick. Attempts: the first cut (0.94 LSB at tt); parking C1 on
+vcm in the last PHC, which halves the kick (0.67 LSB at tt, run-folder variant of the bench).
+The row stays open.
+
+## Residue settling
+
+PHC is the slowest loop (feedback factor about 0.43 with C1, CR1, CR2, about 170 fF of switch
+junctions, the CMFB and the comparator on each output). Its loop crosses over at 27 MHz with
+87 degrees (ota_pm, tt), a time constant of about 5.9 ns, and the residue is 2.9 mV from its final
+value 25 ns into PHC (ota_settle, tt) against 0.2 mV. Reaching 0.2 mV needs about 7.6 time
+constants in the 23 ns left after the gate pulse, so a crossover near 53 MHz, about twice the
+present transconductance for the same load. Attempts, each a run of the PHC network's loop gain
+in a run folder: the first cut (27.0 MHz, 114 uA for amp and bias); output switches at half width,
+which cuts about 85 fF of junctions from each output (29.7 MHz, +10 %); the signal path of the OTA
+at 1.5 times its width and current (34.2 MHz, 149 uA for amp and bias alone, which would leave no
+room under the 150 uA supply limit, and PH8's margin falls to 58 degrees). The row stays open
+until the load or the transconductance per current changes.
+
+## Simulation time
+
+One whole-column conversion (adc_dc at tt, 4.95 us with 12 clocks of reset first) takes
+951 to 971 s of one thread (the three adc_dc runs at tt), against the plan's 2 minutes. The
+switch drivers hold about 120 kit cells, and the gate pulse switches every one of them and every
+switch at each clock edge, so ngspice steps finely at 40 edges a microsecond through about 700 PSP
+devices at reltol 1e-4. A looser tolerance (1e-3) ran 2.3 times faster in a run-folder test of the
+reset phases; it is used only for the long start-up run of ota_pm, where a current average is
+measured.
+
 ## Benches
 
 **Operating point of a static network.** In a hold phase X is closed only through capacitors, so
