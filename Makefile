@@ -55,11 +55,11 @@ $(BUILD)/benches/word.inc: benches/phase_pwl.py
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py word > $@
 
-$(BUILD)/benches/settle.inc: benches/phase_pwl.py
+$(BUILD)/benches/settle.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py pwl idle:6 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc:8 > $@
 
-$(BUILD)/benches/offset.inc: benches/phase_pwl.py
+$(BUILD)/benches/offset.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py pwl idle:2 ph1 ph2:2 > $@
 

@@ -25,15 +25,15 @@ last column says whether the test or run that covers it exists and passes yet.
      - C2 tracks the input through PH1 and PH2. C1 keeps one clock, because its sample enters
        only through 1/(A+2). The model includes the input path.
      - ``sampling`` bench (project row, 0.5 LSB, every corner)
-     - bench built, see signoff/pending for its figure
+     - open: 0.93 LSB at tt, 1.34 LSB at ss_cold
    * - R2
      - serious
      - Phase margin was to be measured in PHC (feedback factor 0.4). PH3 and PH9 have 0.74, and
        reset phases in unity feedback had 1 with a light load.
      - Reset phases close no loop (X at vcmi, outputs shorted). ``ota_pm`` measures the
        differential and common-mode loops with a Tian probe in every phase's network.
-     - ``ota_pm`` (phase_margin row, and the project's pm_light row)
-     - bench built, margins open
+     - ``ota_pm`` (phase_margin row, and the project's phase_margin_light row)
+     - met on the schematic, 76 degrees least; the extracted OTA is not drawn yet
    * - R3
      - serious
      - With the OTA input at vcm = 0.6 V the input pair and its flipped voltage followers have no
@@ -41,15 +41,15 @@ last column says whether the test or run that covers it exists and passes yet.
      - A separate input common mode vcmi for X and the summing plates, chosen with the input
        pair. The followers' feedback devices are small and not mirrored, which widens the range
        of vcmi that serves every corner, and vcmi is 0.45 V.
-     - operating point of amp at ss_cold and ff_hot; the Ron sweep of the switches
-     - partly done (open-loop runs of the OTA)
+     - operating point of amp at ss_cold and ff_hot; the Ron sweep of the switches (``make record-ron``)
+     - partly done: the column converts at ss_cold and ff_hot, the Ron sweep is recorded, the per-device margin print is not built
    * - R4
      - serious
      - C3 and C4 were never reset, so an input over full scale left charge that entered the next
        conversion as about 60 LSB.
      - C3 and C4 are emptied in every PH4.
-     - recorded transistor run of +0.41 V then 0 V back to back, within 3 LSB
-     - open
+     - recorded transistor run of +0.41 V then 0 V back to back, within 3 LSB (``make record-b2b``)
+     - done: second code 513 for 511 at tt
    * - R5
      - serious
      - Benches that froze one phase left X and the CMFB node floating, so the operating point was
@@ -58,15 +58,15 @@ last column says whether the test or run that covers it exists and passes yet.
        X and the CMFB node at the levels of that run, through 1 GOhm with slow servos that keep
        the open-loop point off the rails. Start-up compares the clocked supply current 2 us after
        a supply ramp with that 10 us after.
-     - ``ota_pm`` prints the output common mode and the servo's shift of the CMFB node
-     - bench built, start-up open
+     - ``ota_pm`` prints the output common mode and the servo's shift of the CMFB node, and startup_pct
+     - done on the schematic: common mode 0.602 V, shift under 1 mV, start-up 100 %
    * - R6
      - serious
      - A CMFB refresh bank meeting the outputs while C1, CR1 and CR2 sample kicks the residue by
        several LSB.
      - The refresh capacitors meet the outputs only in reset phases.
      - ``adc_dc`` at -0.32 and +0.32 V
-     - see the results table of the README
+     - met on the schematic, 1 LSB at most
    * - R7
      - moderate
      - With Cu = 200 fF the kT/C events alone give 0.52 LSB rms at 85 C.
@@ -88,7 +88,7 @@ last column says whether the test or run that covers it exists and passes yet.
      - Comparator target 40 mV (mean magnitude plus 3 sigma) at every corner. The model's DNL uses
        the characterised thresholds.
      - ``cmp_thr``; model bench (not built)
-     - comparator built
+     - comparator at 24 mV worst (ss_cold); the model is open
    * - R10
      - serious
      - The OTA is compensated by its load, so the fastest loop is where the feedback factor over
@@ -99,4 +99,4 @@ last column says whether the test or run that covers it exists and passes yet.
        too, and the common-mode loop in each of them and in a reset phase. Their least margin is
        the project's pm_light row at 55 degrees.
      - ``ota_pm``, figure pm_light_deg
-     - bench built, see signoff/pending
+     - met on the schematic, 65 degrees least (PH8 at ff_hot); the case held, PH8 sits 11 degrees under PH9

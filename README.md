@@ -40,8 +40,9 @@ signoff/pending with their reasons.
 | Bias start-up, current 2 us after a supply ramp against 10 us after | 100.0 % at tt, ss_cold and ff_hot | 90 to 110 % | ota_pm, signoff sim (tt, ss_cold) and signoff run (ff_hot), schematic |
 | Residue settling 25 ns into PHC | 7.47 mV at ss_cold (2.92 mV at tt) | 0.2 mV (open) | ota_settle, signoff run, schematic |
 | Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 19.9 mV high, 23.6 mV low at ss_cold (worst corner) | 60 mV | cmp_thr at tt, ss_cold, ff_hot, signoff run, schematic |
-| OTA offset, sigma of 30 samples (printed) | 0.15 mV at tt | none | ota_offset, signoff run, schematic |
+| OTA offset, sigma of 30 samples (printed) | 6.9 mV at tt | none | ota_offset, signoff run of a clean clone, schematic |
 | Input sampling error on C2, worst previous residue | 0.93 LSB at tt, 1.34 LSB at ss_cold | 0.5 LSB (open), project row | sampling, signoff run, schematic |
+| Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | adc_b2b at tt, make record-b2b, schematic |
 | CPU time of one whole-column conversion | 951 to 971 s of one thread | 2 min budget (over) | adc_dc at tt |
 
 ## Ports

@@ -78,6 +78,14 @@ holds X, S and the CMFB node through 1 GOhm from their clocked levels and adds s
 leave the ac band untouched. The servo moves the CMFB node by about 0.6 mV from the clocked level
 (ota_pm, tt, PH2 to PH5).
 
+**Holds against rshunt.** With rshunt at 1e12 the operating point of PH5 and PH8 still failed to
+converge at tt and ss_cold once every holding capacitor floated on both plates, and the run timed
+out (signoff run, ota_pm). At 1e10 it converges, but the 1 GOhm holds then formed a 9 % divider
+with rshunt on the CMFB node and put the output common mode at 0.76 V. The holds and the servo
+filters are now 10 MOhm, far below rshunt and far above the loop impedances near crossover, and
+the ac sweep starts at 1 MHz. The output common mode is 0.602 V at every corner (ac part of
+ota_pm, signoff sim).
+
 **Floating plates.** A capacitor that holds its charge floats on both plates, and in adc_dc every
 switch is open until the controller's first clock edge, so ngspice found no operating point.
 Both benches set rshunt = 1e12, which leaks about 7 uV from a 300 fF plate over a conversion.
@@ -90,6 +98,19 @@ halves (wlo, whi).
 with a 32-bit shift, so bits 32 to 44 of a single 45-bit vector repeated bits 0 to 12. The wrapper
 has one 32-bit vector for the switch word and one for the rest, and `make cosim` checks the port
 order that Verilator chose.
+
+## OTA offset
+
+ota_offset gives a sigma of 6.9 mV over 30 samples at tt in the signoff run of a clean clone. A
+run of the same deck in the working tree gave 0.15 mV, from bench includes in build/ that had not
+been remade after the offset sequence was shortened, so only figures from a clean build are used.
+The measurement has not yet been checked against a known offset (an offset source in series with
+one input).
+
+## Back-to-back conversions
+
+An over-range input of +0.41 V followed at once by 0 V gives 513 for the second conversion,
+2 LSB from the ideal 511 (adc_b2b at tt, make record-b2b, 2026-12-22), within the 3 LSB of R4.
 
 ## Comparator
 
