@@ -27,3 +27,22 @@ def test_word_bits():
     assert phase_pwl.word("ph5p") >> phase_pwl.NAMES.index("b1p") & 1
     assert not phase_pwl.word("ph5p") >> phase_pwl.NAMES.index("b1z") & 1
     assert phase_pwl.word("ph1") & 1 and not phase_pwl.word("ph2") & 1
+
+
+def hand_table(deck, sequence):
+    """The per-bit rows of a deck that types the word in by hand, against the phase table."""
+    text = (ROOT / "benches" / deck).read_text()
+    rows = re.findall(r"^xword(\d+) sw\d+ word (.*?) \$ (\w+)", text, re.M)
+    assert len(rows) == 32
+    for bit, levels, name in rows:
+        assert phase_pwl.NAMES[int(bit)] == name
+        values = [int(level.split("=")[1]) for level in levels.split()]
+        assert values == [phase_pwl.word(phase) >> int(bit) & 1 for phase in sequence], name
+
+
+def test_sampling_word_follows_the_phase_table():
+    hand_table("sampling.sp", ["idle", "ph9", "pha", "phb", "phc", "ph1", "ph2", "ph3"])
+
+
+def test_leak_word_follows_the_phase_table():
+    hand_table("leak.sp", ["idle", "ph3", "ph4", "ph5z", "ph6z", "ph7", "ph8", "ph9", "pha", "phb"])
