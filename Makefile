@@ -82,3 +82,10 @@ record-ron:
 
 record-leak:
 	signoff sim signoff/hemcyc.toml leak --corner ff_hot
+
+# CPU time of one whole-column conversion (adc_dc at tt, vid = 0), from ngspice's rusage
+.PHONY: record-cpu
+
+record-cpu: cosim benches
+	signoff sim signoff/hemcyc.toml adc_dc --corner tt --at vid=0
+	grep -h "Total analysis time\|Total elapsed time" build/signoff/hemcyc.sim.adc_dc/spec/adc_dc/tt*/run.log

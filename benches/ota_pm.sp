@@ -22,7 +22,7 @@ bck ck1 0 v=v(ck)*v(ctl)*vdd
 rck ck1 clk 50
 
 * the column around amp
-xbias ibias vcasn vcasp vbcm vdda_amp 0 bias
+xbias ibias vcmi vcasn vcasp vbcm vdda_amp 0 bias
 xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda_amp 0 amp
 xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rs rsb vdda vddd 0 swnet
 xcmp outp outm vrefp vrefm cmp_en clk h l vdda vddd 0 cmp15

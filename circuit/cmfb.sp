@@ -4,9 +4,9 @@
 xcsp outp vcmfb cap_cmim w=6.3u l=6.3u
 xcsm outm vcmfb cap_cmim w=6.3u l=6.3u
 
-* refresh capacitors, half the sense value
-xcrp rtp rbp cap_cmim w=4.4u l=4.4u
-xcrm rtm rbm cap_cmim w=4.4u l=4.4u
+* refresh capacitors
+xcrp rtp rbp cap_cmim w=6.3u l=6.3u $ equal to the sense capacitors, so each refresh halves the cm error
+xcrm rtm rbm cap_cmim w=6.3u l=6.3u
 
 * reset phases: refresh capacitors across outputs and vcmfb
 xn1 outp rs rtp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
