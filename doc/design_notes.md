@@ -24,6 +24,29 @@ feedback device's gm over the gate capacitance at its gate, so the same W/L at a
 took about 1 uA instead of 5 uA. The input current's own diode now feeds the sinks directly (the
 amp's nb port is the bias cell's ibias node).
 
+## Common-mode feedback
+
+**Static common-mode error from the reference.** In steady state the switched-capacitor CMFB
+puts the output common mode at vcm plus the difference between the gate voltage that the CM
+sinks need and vbcm. The first reference was a diode carrying a fixed share of the bias current,
+but the sink current that balances the output branch is the small difference of the source
+current and the class-AB sink (about 9.7 uA against 21 uA at tt), and it moves with the corner.
+With X at vcmi and the outputs forced to vcm, the needed gate voltage stood 33 mV above vbcm at
+tt, 27 mV at ss_cold and 38 mV at ff_hot (a static sweep of the OTA and bias in a run folder),
+and the column ran with its common mode about 57 mV high. vbcm now comes from a quarter-scale
+replica of one half of the OTA at rest, whose output closes onto the gate of its own CM sink.
+With that sink at exactly a quarter of the OTA's, the needed gate voltage still stood 7, 12 and
+2 mV above vbcm at tt, ss_cold and ff_hot. The sink is now 10 % narrower, which centres the
+difference: +0.5 mV at tt, +6.0 at ss_cold, -5.3 at ff_hot, +5.5 at ss, 1.14 V and 85 C, and
+-3.9 at ff, 1.14 V and 0 C (the same sweep). A replica at half scale tracked worse (10 to 21 mV),
+because its devices differ more from the OTA's in finger count.
+
+**Slow convergence after power-up.** The refresh capacitors were half the sense capacitors and were
+recharged only during the common gate pulse, so the output common mode moved about 30 mV a clock
+from 1.04 V at power-up. The refresh now has its own control bit, which toggles every clock while
+the column idles and during a start-up count, and the refresh capacitors equal the sense
+capacitors, so each refresh halves the error.
+
 ## Switch network
 
 **Holds that took the free-plate charge.** The first phase table put a holding capacitor's
