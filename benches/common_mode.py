@@ -1,10 +1,12 @@
 """Output and input common mode of the OTA over the hold phases of a transient run.
 
 cm.txt is ngspice wrdata of v(clk), v(sw0), v(vcm), v(outp), v(outm), v(xp) and v(xm): a time and
-a value column for each. A clock is a hold phase when xr (sw0) is low in its middle, and only the
-second half of each hold phase is read, from the strobe instant to the next rising edge, so the
-kicks of the switch edges are left out. cm_err_mv is the worst |(outp + outm)/2 - vcm| there, and
-x_cm_min_v and x_cm_max_v give the range of (xp + xm)/2 over the same windows.
+a value column for each. A clock is a hold phase when xr (sw0) is low in its middle. cm_err_mv is
+the worst |(outp + outm)/2 - vcm| at the two instants of a hold phase where the common mode acts:
+the strobe (the clock's falling edge, where the latch thresholds depend on it) and the end of the
+phase (where the residue is sampled). cm_peak_mv is the worst over the whole second half, so it
+holds the latch's own kick after the strobe. x_cm_min_v and x_cm_max_v give the range of
+(xp + xm)/2 over the second halves.
 """
 
 import os
@@ -54,18 +56,23 @@ def hold_windows(rows, high):
     return windows
 
 
+def error(row):
+    return abs((row[4] + row[5]) / 2 - row[3])
+
+
 def common_mode(rows, supply):
     windows = hold_windows(rows, supply / 2)
     if not windows:
         raise CommonModeError("no hold phase in the run")
-    errors, inputs = [], []
-    for time, _, _, vcm, outp, outm, xp, xm in rows:
-        if any(start <= time < end for start, end in windows):
-            errors.append(abs((outp + outm) / 2 - vcm))
-            inputs.append((xp + xm) / 2)
-    if not errors:
-        raise CommonModeError("the hold phases hold no sample")
-    return 1000 * max(errors), min(inputs), max(inputs), len(windows)
+    at_instants, peaks, inputs = [], [], []
+    for start, end in windows:
+        inside = [row for row in rows if start <= row[0] < end]
+        if not inside:
+            raise CommonModeError(f"the hold phase ending at {end:.4g} s holds no sample")
+        at_instants += [error(inside[0]), error(inside[-1])]
+        peaks += [error(row) for row in inside]
+        inputs += [(row[6] + row[7]) / 2 for row in inside]
+    return 1000 * max(at_instants), 1000 * max(peaks), min(inputs), max(inputs), len(windows)
 
 
 def main():
@@ -74,9 +81,10 @@ def main():
         supply = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise CommonModeError(f"missing or bad run parameter: {error}") from None
-    error_mv, x_low, x_high, phases = common_mode(read_columns(folder / "cm.txt"), supply)
+    error_mv, peak_mv, x_low, x_high, phases = common_mode(read_columns(folder / "cm.txt"), supply)
     print(f"hold_phases = {phases}")
     print(f"cm_err_mv = {error_mv:.3f}")
+    print(f"cm_peak_mv = {peak_mv:.3f}")
     print(f"x_cm_min_v = {x_low:.4f}")
     print(f"x_cm_max_v = {x_high:.4f}")
 

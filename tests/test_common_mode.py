@@ -12,14 +12,15 @@ PERIOD = 50e-9
 STEP = 1e-9
 
 
-def write_run(path, phases, supply=1.2, vcm=0.6):
-    """phases: one (reset, output cm, x cm, early output cm) tuple a clock; early holds the first 20 ns."""
+def write_run(path, phases, supply=1.2, vcm=0.6, kick=0.0):
+    """phases: one (reset, output cm, x cm, early output cm) tuple a clock; early holds the first 20 ns,
+    and kick is added to the output cm from 30 to 35 ns."""
     lines = []
     for clock, (reset, out_cm, x_cm, early_cm) in enumerate(phases):
         for step in range(int(PERIOD / STEP)):
             time = clock * PERIOD + step * STEP
             clk = supply if step < 25 else 0.0
-            cm = early_cm if step < 20 else out_cm
+            cm = early_cm if step < 20 else out_cm + (kick if 30 <= step < 35 else 0.0)
             values = [clk, supply if reset else 0.0, vcm, cm + 0.2, cm - 0.2, x_cm + 0.01, x_cm - 0.01]
             lines.append(" ".join(f"{time:.6e} {value:.6e}" for value in values))
     path.write_text("\n".join(lines) + "\n")
@@ -54,6 +55,13 @@ def test_cm_below_vcm_counts_as_its_magnitude(tmp_path):
 def test_reset_phases_and_first_halves_are_not_read(tmp_path):
     write_run(tmp_path / "cm.txt", [(1, 0.9, 0.45, 0.9), (0, 0.605, 0.45, 0.8), (1, 0.9, 0.45, 0.9)])
     assert figures(run(tmp_path).stdout)["cm_err_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_latch_kick_counts_in_the_peak_alone(tmp_path):
+    write_run(tmp_path / "cm.txt", [(1, 0.6, 0.45, 0.6), (0, 0.608, 0.45, 0.6), (1, 0.6, 0.45, 0.6)], kick=-0.02)
+    result = figures(run(tmp_path).stdout)
+    assert result["cm_err_mv"] == pytest.approx(8.0, abs=0.01)
+    assert result["cm_peak_mv"] == pytest.approx(12.0, abs=0.01)
 
 
 def test_a_run_without_hold_phase_fails(tmp_path):
