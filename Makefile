@@ -4,6 +4,7 @@ NGSPICE ?= ngspice
 
 CTRL_SRC  := $(ROOT)/rtl/hemcyc_ctrl.sv
 COSIM_SRC := $(ROOT)/rtl/hemcyc_cosim.sv $(CTRL_SRC)
+PHASE_INC := $(ROOT)/rtl/hemcyc_phases.svh
 
 .PHONY: all cosim rtl-test cosim-smoke clean
 
@@ -14,20 +15,24 @@ cosim: $(BUILD)/hemcyc_cosim.so
 # vlnggen names its output after a .v source, so with .sv sources it writes ".so". The port
 # order of rtl/hemcyc_ctrl.sp follows the member order of the verilated class, which is
 # checked here because Verilator sorts ports by width.
-$(BUILD)/hemcyc_cosim.so: $(COSIM_SRC)
+$(BUILD)/hemcyc_cosim.so: $(COSIM_SRC) $(PHASE_INC)
 	rm -rf $(BUILD)/cosim
 	mkdir -p $(BUILD)/cosim
 	cd $(BUILD)/cosim && $(NGSPICE) vlnggen -- --build-jobs 2 --top-module hemcyc_cosim \
-		$(COSIM_SRC) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+		-I$(ROOT)/rtl $(COSIM_SRC) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 	test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(BUILD)/cosim/_obj_dir/inputs.h \
-		$(BUILD)/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,5,0 dout,12,0 dsw,31,0 " \
+		$(BUILD)/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,7,0 dout,13,0 dsw,31,0 " \
 		|| { echo "d_cosim port order differs from rtl/hemcyc_ctrl.sp"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
-rtl-test:
+# the controller's word table is generated from the phase table and committed
+$(PHASE_INC): benches/phase_pwl.py
+	python3 benches/phase_pwl.py sv > $@
+
+rtl-test: $(PHASE_INC)
 	mkdir -p $(BUILD)/rtl-test
-	iverilog -g2012 -o $(BUILD)/rtl-test/ctrl_seq_tb.vvp $(CTRL_SRC) $(ROOT)/tests/ctrl_seq_tb.sv
+	iverilog -g2012 -I $(ROOT)/rtl -o $(BUILD)/rtl-test/ctrl_seq_tb.vvp $(CTRL_SRC) $(ROOT)/tests/ctrl_seq_tb.sv
 	cd $(BUILD)/rtl-test && vvp -n ctrl_seq_tb.vvp
 
 # signoff replaces $ROOT in a deck and its includes, and a plain run gets copies with it filled in
@@ -45,7 +50,8 @@ clean:
 	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches
 
 # bench includes made from the phase table
-BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc
+BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \
+	$(BUILD)/benches/sampling.inc $(BUILD)/benches/leak.inc $(BUILD)/benches/inject.inc
 
 .PHONY: benches unit test
 
@@ -57,11 +63,23 @@ $(BUILD)/benches/word.inc: benches/phase_pwl.py
 
 $(BUILD)/benches/settle.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
-	python3 benches/phase_pwl.py pwl idle:6 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc:8 > $@
+	python3 benches/phase_pwl.py pwl idle:16 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc:8 > $@
 
 $(BUILD)/benches/offset.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py pwl idle:2 ph1 ph2:2 > $@
+
+$(BUILD)/benches/sampling.inc: benches/phase_pwl.py Makefile
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py pwl idle ph9 pha phb phc ph1 ph2 ph3 > $@
+
+$(BUILD)/benches/leak.inc: benches/phase_pwl.py Makefile
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py pwl idle ph3 ph4 ph5z ph6z ph7 ph8 ph9 pha phb > $@
+
+$(BUILD)/benches/inject.inc: benches/phase_pwl.py Makefile
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py pwl idle:16 ph1 ph2 ph3 ph4 ph5z ph6z ph7 ph8 ph9 pha phb phc ph4:2 > $@
 
 unit:
 	python3 -m pytest -q tests
@@ -72,7 +90,7 @@ test: cosim benches unit rtl-test cosim-smoke
 		signoff run $$config || status=1; done; exit $$status
 
 # recorded runs, outside CI; results go to doc/design_notes.md
-.PHONY: record-b2b record-ron record-leak
+.PHONY: record-b2b record-ron record-leak record-inject
 
 record-b2b: cosim benches
 	signoff sim signoff/hemcyc.toml adc_b2b --corner tt
@@ -80,8 +98,16 @@ record-b2b: cosim benches
 record-ron:
 	signoff sim signoff/hemcyc.toml ron --corner ss_cold
 
-record-leak:
+record-leak: benches
 	signoff sim signoff/hemcyc.toml leak --corner ff_hot
+
+# the injection bench runs from a configuration of its own, so CI never runs it
+record-inject: benches
+	mkdir -p $(BUILD)/record
+	printf 'include = "signoff/hemcyc.toml"\n\n[[bench]]\nname = "inject"\ndeck = "benches/inject.sp"\nminutes = 60\n' \
+		> $(BUILD)/record/inject.toml
+	signoff sim $(BUILD)/record/inject.toml inject --corner ff_hot
+	signoff sim $(BUILD)/record/inject.toml inject --corner ss_cold
 
 # CPU time of one whole-column conversion (adc_dc at tt, vid = 0), from ngspice's rusage
 .PHONY: record-cpu
@@ -89,3 +115,13 @@ record-leak:
 record-cpu: cosim benches
 	signoff sim signoff/hemcyc.toml adc_dc --corner tt --at vid=0
 	grep -h "Total analysis time\|Total elapsed time" build/signoff/hemcyc.sim.adc_dc/spec/adc_dc/tt*/run.log
+
+# operating point and crossing corners, outside CI
+.PHONY: record-op record-crossings
+
+record-op: benches
+	signoff sim signoff/hemcyc.toml ota_op --corner ss_cold
+	grep -h "margin" build/signoff/hemcyc.sim.ota_op/spec/ota_op/ss_cold/run.log
+
+record-crossings:
+	benches/crossings.sh

@@ -1,9 +1,9 @@
 // The outputs are split in two vectors because the vlnggen shim tests output bits with an int
 // shift, which fails above bit 31.
 module hemcyc_cosim (
-  input  logic [5:0]  din,
+  input  logic [7:0]  din,
   output logic [31:0] dsw,
-  output logic [12:0] dout
+  output logic [13:0] dout
 );
 
   hemcyc_ctrl ctrl (
@@ -13,11 +13,14 @@ module hemcyc_cosim (
     .cal_req (din[3]),
     .h       (din[4]),
     .l       (din[5]),
+    .tap1    (din[6]),
+    .tap2    (din[7]),
     .sw      (dsw),
+    .rf      (dout[1]),
     .cmp_en  (dout[0]),
-    .code    (dout[10:1]),
-    .valid   (dout[11]),
-    .busy    (dout[12])
+    .code    (dout[11:2]),
+    .valid   (dout[12]),
+    .busy    (dout[13])
   );
 
 endmodule

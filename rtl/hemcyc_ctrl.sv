@@ -1,50 +1,21 @@
-module hemcyc_ctrl (
+module hemcyc_ctrl #(
+  parameter int STARTUP = 16
+) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
   input  logic        cal_req,
   input  logic        h,
   input  logic        l,
+  input  logic        tap1,
+  input  logic        tap2,
   output logic [31:0] sw,
+  output logic        rf,
   output logic        cmp_en,
   output logic [9:0]  code,
   output logic        valid,
   output logic        busy
 );
-
-  // switch bits
-  localparam logic [31:0] XR  = 32'd1 << 0;
-  localparam logic [31:0] SR  = 32'd1 << 1;
-  localparam logic [31:0] A1X = 32'd1 << 2;
-  localparam logic [31:0] A1C = 32'd1 << 3;
-  localparam logic [31:0] B1I = 32'd1 << 4;
-  localparam logic [31:0] B1O = 32'd1 << 5;
-  localparam logic [31:0] B1P = 32'd1 << 6;
-  localparam logic [31:0] B1N = 32'd1 << 7;
-  localparam logic [31:0] B1Z = 32'd1 << 8;
-  localparam logic [31:0] A2S = 32'd1 << 9;
-  localparam logic [31:0] A2C = 32'd1 << 10;
-  localparam logic [31:0] B2I = 32'd1 << 11;
-  localparam logic [31:0] B2O = 32'd1 << 12;
-  localparam logic [31:0] B2P = 32'd1 << 13;
-  localparam logic [31:0] B2N = 32'd1 << 14;
-  localparam logic [31:0] B2Z = 32'd1 << 15;
-  localparam logic [31:0] A3X = 32'd1 << 16;
-  localparam logic [31:0] A3C = 32'd1 << 17;
-  localparam logic [31:0] B3O = 32'd1 << 18;
-  localparam logic [31:0] B3Z = 32'd1 << 19;
-  localparam logic [31:0] A4S = 32'd1 << 20;
-  localparam logic [31:0] A4C = 32'd1 << 21;
-  localparam logic [31:0] B4O = 32'd1 << 22;
-  localparam logic [31:0] B4Z = 32'd1 << 23;
-  localparam logic [31:0] R1X = 32'd1 << 24;
-  localparam logic [31:0] R1C = 32'd1 << 25;
-  localparam logic [31:0] Q1O = 32'd1 << 26;
-  localparam logic [31:0] Q1Z = 32'd1 << 27;
-  localparam logic [31:0] R2S = 32'd1 << 28;
-  localparam logic [31:0] R2C = 32'd1 << 29;
-  localparam logic [31:0] Q2O = 32'd1 << 30;
-  localparam logic [31:0] Q2Z = 32'd1 << 31;
 
   localparam logic [3:0] LAST_CYCLE = 4'd8;
 
@@ -52,29 +23,16 @@ module hemcyc_ctrl (
     IDLE, PH1, PH2, PH3, PH4, PH5, PH6, PH7, PH8, PH9, PHA, PHB, PHC
   } phase_t;
 
+  `include "hemcyc_phases.svh"
+
   // vr_p and vr_z select +VR and 0, otherwise -VR
   function automatic logic [31:0] switch_word(phase_t phase, logic vr_p, logic vr_z, logic calibrating);
-    logic [31:0] b1_vr, b2_vr, b1_in, b2_in;
-    b1_vr = vr_p ? B1P : vr_z ? B1Z : B1N;
-    b2_vr = vr_p ? B2P : vr_z ? B2Z : B2N;
-    b1_in = calibrating ? B1Z : B1I;
-    b2_in = calibrating ? B2Z : B2I;
-    // idle is the default
-    case (phase)
-      PH1:     return XR | SR | A1C | b1_in | A2C | b2_in | A3C | B3Z | A4C | B4Z | R1C | Q1Z | R2C | Q2Z;
-      PH2:     return SR | A1X | B1O | A2C | b2_in | A3C | B3Z | A4C | B4Z | R1C | Q1Z | R2C | Q2Z;
-      PH3:     return A1C | B1O | A2S | B2O | A3C | B3Z | A4C | B4Z | R1C | Q1O | R2C | Q2O;
-      PH4:     return XR | SR | A3C | B3Z | A4C | B4Z;
-      PH5:     return SR | A1X | b1_vr | A3X | B3O | A4C | B4Z;
-      PH6:     return A1C | B1Z | A2S | b2_vr | A4S | B4O;
-      PH7:     return XR | SR | A1C | B1Z | A2C | B2Z;
-      PH8:     return SR | A1C | B1Z | A2C | B2Z | R1X | Q1O;
-      PH9:     return A1C | B1O | A2C | B2O | R1C | Q1Z | R2S | Q2O;
-      PHA:     return XR | SR | R1C | Q1Z | R2C | Q2Z;
-      PHB:     return SR | A1X | B1O | A3X | B3Z | R1C | Q1Z | R2C | Q2Z;
-      PHC:     return A1C | B1O | A2S | B2O | A3C | B3Z | A4S | B4Z | R1C | Q1O | R2C | Q2O;
-      default: return XR | SR | A1C | B1Z   | A2C | B2Z   | A3C | B3Z | A4C | B4Z | R1C | Q1Z | R2C | Q2Z;
-    endcase
+    logic [31:0] word;
+    word = table_word(phase, vr_p ? B1P : vr_z ? B1Z : B1N, vr_p ? B2P : vr_z ? B2Z : B2N);
+    // a calibration samples vcm where the table samples vin
+    if (calibrating)
+      word = (word & ~(B1I | B2I)) | ((word & B1I) != 0 ? B1Z : '0) | ((word & B2I) != 0 ? B2Z : '0);
+    return word;
   endfunction
 
   phase_t      phase, phase_next;
@@ -84,16 +42,28 @@ module hemcyc_ctrl (
   logic [9:0]  b1_next, b0_next;
   logic        decide, last, vr_p, vr_z;
 
+  // start-up count, and a start that came during it
+  logic [4:0]  count;
+  logic        ready, start_held, cal_held, request, request_cal;
+
+  // W at the clock edge, P at tap2
+  logic [31:0] word_next, word, word_late;
+  logic        refresh, refresh_late, enable;
+
   // offset in quarter LSBs, held at zero because the start-up calibration is not built
   logic signed [9:0] offset;
   assign offset = '0;
+
+  assign ready = count == 5'(STARTUP);
+  assign request = start || start_held;
+  assign request_cal = (start && cal_req) || cal_held;
 
   // sequencer
   always_comb begin
     phase_next = phase;
     cycle_next = cycle;
     case (phase)
-      IDLE: if (start) phase_next = PH1;
+      IDLE: if (ready && request) phase_next = PH1;
       PH1:  phase_next = PH2;
       PH2:  phase_next = PH3;
       PH3:  begin phase_next = PH4; cycle_next = '0; end
@@ -120,7 +90,8 @@ module hemcyc_ctrl (
 
   assign decide = (phase == PH3) || (phase == PHC);
   assign last = (phase == PHC) && (cycle == LAST_CYCLE);
-  assign calibrating_next = (phase_next == PH1) ? cal_req : calibrating;
+  assign calibrating_next = (phase_next == PH1) ? request_cal : calibrating;
+  assign word_next = switch_word(phase_next, vr_p, vr_z, calibrating_next);
 
   // decisions, first one ends up as msb
   assign b1_next = {b1_word, h};
@@ -143,8 +114,12 @@ module hemcyc_ctrl (
       calibrating <= 1'b0;
       b1_word     <= '0;
       b0_word     <= '0;
-      sw          <= switch_word(IDLE, 1'b0, 1'b0, 1'b0);
-      cmp_en      <= 1'b0;
+      count       <= '0;
+      start_held  <= 1'b0;
+      cal_held    <= 1'b0;
+      word        <= switch_word(IDLE, 1'b0, 1'b0, 1'b0);
+      refresh     <= 1'b0;
+      enable      <= 1'b0;
       busy        <= 1'b0;
       valid       <= 1'b0;
       code        <= '0;
@@ -156,10 +131,21 @@ module hemcyc_ctrl (
         b1_word <= b1_next[8:0];
         b0_word <= b0_next[8:0];
       end
-      sw     <= switch_word(phase_next, vr_p, vr_z, calibrating_next);
-      cmp_en <= (phase_next == PH3) || (phase_next == PHC);
-      busy   <= phase_next != IDLE;
-      valid  <= last;
+      if (!ready)
+        count <= count + 5'd1;
+      if (phase_next == PH1) begin
+        start_held <= 1'b0;
+        cal_held   <= 1'b0;
+      end else if (!ready && start) begin
+        start_held <= 1'b1;
+        cal_held   <= request_cal;
+      end
+      word <= word_next;
+      // the cmfb is refreshed every other clock while idle and in every reset phase of a conversion
+      refresh <= (phase_next == IDLE) ? !refresh : (word_next & XR) != 0;
+      enable  <= (phase_next == PH3) || (phase_next == PHC);
+      busy    <= phase_next != IDLE;
+      valid   <= last;
       if (last) begin
         if (corrected < 0)
           code <= '0;
@@ -170,5 +156,21 @@ module hemcyc_ctrl (
       end
     end
   end
+
+  always_ff @(posedge tap2 or negedge rst_n) begin
+    if (!rst_n) begin
+      word_late    <= switch_word(IDLE, 1'b0, 1'b0, 1'b0);
+      refresh_late <= 1'b0;
+      cmp_en       <= 1'b0;
+    end else begin
+      word_late    <= word;
+      refresh_late <= refresh;
+      cmp_en       <= enable;
+    end
+  end
+
+  // Summing plates open at the edge and free plates at tap1, and every switch closes at tap2.
+  assign sw = (word_late & word) | (word_late & ~word & FREE_PLATES & {32{!tap1}});
+  assign rf = (refresh_late & refresh) | (refresh_late & !refresh & !tap1);
 
 endmodule

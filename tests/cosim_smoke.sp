@@ -6,21 +6,23 @@ hemcyc controller cosimulation smoke test
 vddd vddd 0 1.2
 vss vss 0 0
 vclk clk 0 pulse(0 1.2 20n 0.2n 0.2n 24.8n 50n)
+vtap1 tap1 0 pulse(0 1.2 20.4n 0.2n 0.2n 24.8n 50n)
+vtap2 tap2 0 pulse(0 1.2 20.8n 0.2n 0.2n 24.8n 50n)
 vrst rst_n 0 pwl(0 0 55n 0 55.2n 1.2)
 vstart start 0 pwl(0 0 55n 0 55.2n 1.2 105n 1.2 105.2n 0)
 vcal cal_req 0 0
 
 * zero input, every decision h=0 l=1
-xctrl clk rst_n start cal_req vss vddd
+xctrl clk rst_n start cal_req vss vddd tap1 tap2
 + sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15
 + sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31
-+ cmp_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid busy vddd vss
++ rf cmp_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid busy vddd vss
 + hemcyc_ctrl
 
 .control
 set num_threads=1
-save clk sw1 sw31 cmp_en valid busy code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-tran 0.1n 4400n
+save clk tap1 tap2 sw1 sw31 rf cmp_en valid busy code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+tran 0.1n 5150n
 
 * rising edges after reset
 let n = length(time)
@@ -29,14 +31,17 @@ let sr_rises = mean(late and (v(sw1)[1,n-1] gt 0.6) and (v(sw1)[0,n-2] le 0.6)) 
 let q2z_rises = mean(late and (v(sw31)[1,n-1] gt 0.6) and (v(sw31)[0,n-2] le 0.6)) * (n - 1)
 let cmp_rises = mean(late and (v(cmp_en)[1,n-1] gt 0.6) and (v(cmp_en)[0,n-2] le 0.6)) * (n - 1)
 
-* PH1 starts at the second rising clock edge, so PH3 and PH4 start at the fourth and fifth and
-* valid rises at the 86th. A failed measure keeps its old value, so each is preset to -1.
+* The start comes in the start-up count, which holds PH1 to the 18th rising clock edge, so PH2,
+* PH3 and PH4 start at the 19th, 20th and 21st and valid rises at the 102nd. A failed measure
+* keeps its old value, so each is preset to -1.
 let busy_width = -1
 let valid_after_ph1 = -1
 let valid_width = -1
+let delay_busy_rise = -1
 let delay_sr_fall = -1
 let delay_sr_rise = -1
 let delay_q2z_fall = -1
+let delay_rf_fall = -1
 let delay_cmp_rise = -1
 let delay_valid_rise = -1
 let delay_busy_fall = -1
@@ -44,13 +49,15 @@ let delay_code_rise = -1
 meas tran busy_width trig v(busy) val=0.6 rise=1 targ v(busy) val=0.6 fall=1
 meas tran valid_after_ph1 trig v(busy) val=0.6 rise=1 targ v(valid) val=0.6 rise=1
 meas tran valid_width trig v(valid) val=0.6 rise=1 targ v(valid) val=0.6 fall=1
-meas tran delay_sr_fall trig v(clk) val=0.6 rise=4 targ v(sw1) val=0.6 fall=1
-meas tran delay_sr_rise trig v(clk) val=0.6 rise=5 targ v(sw1) val=0.6 rise=2
-meas tran delay_q2z_fall trig v(clk) val=0.6 rise=4 targ v(sw31) val=0.6 fall=1
-meas tran delay_cmp_rise trig v(clk) val=0.6 rise=4 targ v(cmp_en) val=0.6 rise=1
-meas tran delay_valid_rise trig v(clk) val=0.6 rise=86 targ v(valid) val=0.6 rise=1
-meas tran delay_busy_fall trig v(clk) val=0.6 rise=86 targ v(busy) val=0.6 fall=1
-meas tran delay_code_rise trig v(clk) val=0.6 rise=86 targ v(code0) val=0.6 rise=1
+meas tran delay_busy_rise trig v(clk) val=0.6 rise=18 targ v(busy) val=0.6 rise=1
+meas tran delay_sr_fall trig v(clk) val=0.6 rise=20 targ v(sw1) val=0.6 fall=1
+meas tran delay_sr_rise trig v(tap2) val=0.6 rise=21 targ v(sw1) val=0.6 rise=2
+meas tran delay_q2z_fall trig v(tap1) val=0.6 rise=19 targ v(sw31) val=0.6 fall=1
+meas tran delay_rf_fall trig v(tap1) val=0.6 rise=19 targ v(rf) val=0.6 fall=1 td=900n
+meas tran delay_cmp_rise trig v(tap2) val=0.6 rise=20 targ v(cmp_en) val=0.6 rise=1
+meas tran delay_valid_rise trig v(clk) val=0.6 rise=102 targ v(valid) val=0.6 rise=1
+meas tran delay_busy_fall trig v(clk) val=0.6 rise=102 targ v(busy) val=0.6 fall=1
+meas tran delay_code_rise trig v(clk) val=0.6 rise=102 targ v(code0) val=0.6 rise=1
 
 * code in the middle of valid
 let valid_rise = -1
@@ -78,9 +85,11 @@ echo "code              $&code (511)"
 echo "busy width        $&busy_width (4.2e-06)"
 echo "valid after PH1   $&valid_after_ph1 (4.2e-06)"
 echo "valid width       $&valid_width (5e-08)"
+echo "delay busy rise   $&delay_busy_rise"
 echo "delay sr fall     $&delay_sr_fall"
 echo "delay sr rise     $&delay_sr_rise"
 echo "delay q2z fall    $&delay_q2z_fall"
+echo "delay rf fall     $&delay_rf_fall"
 echo "delay cmp_en rise $&delay_cmp_rise"
 echo "delay valid rise  $&delay_valid_rise"
 echo "delay busy fall   $&delay_busy_fall"
@@ -90,15 +99,17 @@ let bad = (abs(sr_rises - 28) gt 0.5) + (abs(q2z_rises - 10) gt 0.5) + (abs(cmp_
 let bad = bad + (abs(code - 511) gt 0.5)
 let bad = bad + (abs(busy_width - 4.2u) gt 1n) + (abs(valid_after_ph1 - 4.2u) gt 1n)
 let bad = bad + (abs(valid_width - 50n) gt 1n)
-let delays = vector(7)
-let delays[0] = delay_sr_fall
-let delays[1] = delay_sr_rise
-let delays[2] = delay_q2z_fall
-let delays[3] = delay_cmp_rise
-let delays[4] = delay_valid_rise
-let delays[5] = delay_busy_fall
-let delays[6] = delay_code_rise
-let bad = bad + mean((delays lt 0.3n) or (delays gt 0.8n)) * 7
+let delays = vector(9)
+let delays[0] = delay_busy_rise
+let delays[1] = delay_sr_fall
+let delays[2] = delay_sr_rise
+let delays[3] = delay_q2z_fall
+let delays[4] = delay_rf_fall
+let delays[5] = delay_cmp_rise
+let delays[6] = delay_valid_rise
+let delays[7] = delay_busy_fall
+let delays[8] = delay_code_rise
+let bad = bad + mean((delays lt 0.3n) or (delays gt 0.8n)) * 9
 if bad > 0
   echo "cosim smoke failed"
   quit 1

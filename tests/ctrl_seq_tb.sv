@@ -3,12 +3,14 @@
 module ctrl_seq_tb;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n;
   logic        start = 1'b0;
   logic        cal_req = 1'b0;
   logic        h = 1'b0;
   logic        l = 1'b0;
+  logic        tap1, tap2;
   logic [31:0] sw;
+  logic        rf;
   logic        cmp_en;
   logic [9:0]  code;
   logic        valid;
@@ -17,6 +19,11 @@ module ctrl_seq_tb;
   hemcyc_ctrl dut (.*);
 
   always #25 clk = ~clk;
+
+  // the delay line of swnet
+  localparam real TAP1 = 0.4, TAP2 = 0.8;
+  assign #(TAP1) tap1 = clk;
+  assign #(TAP2) tap2 = clk;
 
   // bit order of the control word
   string names [0:31] = '{
@@ -30,7 +37,7 @@ module ctrl_seq_tb;
   string phase_table [0:12] = '{
     "xr sr a1c b1z a2c b2z a3c b3z a4c b4z r1c q1z r2c q2z",
     "xr sr a1c b1i a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z",
-    "sr a1x b1o a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z",
+    "sr a1x b1o a2c b2i a3c b3z a4c b4z r1c q1o r2c q2o",
     "a1c b1o a2s b2o a3c b3z a4c b4z r1c q1o r2c q2o",
     "xr sr a3c b3z a4c b4z",
     "sr a1x b1(VR) a3x b3o a4c b4z",
@@ -39,11 +46,12 @@ module ctrl_seq_tb;
     "sr a1c b1z a2c b2z r1x q1o",
     "a1c b1o a2c b2o r1c q1z r2s q2o",
     "xr sr r1c q1z r2c q2z",
-    "sr a1x b1o a3x b3z r1c q1z r2c q2z",
+    "sr a1x b1o a3x b3z r1c q1o r2c q2o",
     "a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o"
   };
 
-  localparam int IDLE = 0, PH1 = 1, PH2 = 2, PH3 = 3, PH4 = 4, PHC = 12;
+  localparam int IDLE = 0, PH1 = 1, PH2 = 2, PH3 = 3, PH4 = 4, PH7 = 7, PHA = 10, PHC = 12;
+  localparam int STARTUP = 16;
 
   int passed = 0;
   int failed = 0;
@@ -51,6 +59,11 @@ module ctrl_seq_tb;
   // expected result of the clock after a conversion
   logic       valid_due = 1'b0;
   logic [9:0] code_held = '0;
+
+  // outputs expected before the present edge
+  logic [31:0] sw_before;
+  logic        rf_before = 1'b0;
+  logic        enable_before = 1'b0;
 
   task automatic check(input bit ok, input string what);
     if (ok) begin
@@ -66,6 +79,14 @@ module ctrl_seq_tb;
       if (names[i] == name)
         return 32'd1 << i;
     $fatal(1, "unknown switch %s", name);
+  endfunction
+
+  function automatic logic [31:0] free_plates();
+    logic [31:0] mask = '0;
+    for (int i = 0; i < 32; i++)
+      if (names[i][0] == "b" || names[i][0] == "q")
+        mask |= 32'd1 << i;
+    return mask;
   endfunction
 
   // vr is "p", "n" or "z"
@@ -109,24 +130,44 @@ module ctrl_seq_tb;
     return (hs + ((ls & ~hs) >> 1));
   endfunction
 
-  task automatic check_outputs(input int phase, input string vr, input bit cal, input string where);
-    check(^{sw, cmp_en, code, valid, busy} !== 1'bx, {where, ": unknown output"});
-    check(sw === expected_word(phase, vr, cal),
-          $sformatf("%s: sw %08h, table gives %08h", where, sw, expected_word(phase, vr, cal)));
-    check(cmp_en === (phase == PH3 || phase == PHC), {where, ": cmp_en"});
+  // Called at a rising edge. Summing plates open before tap1, free plates open between tap1 and
+  // tap2, and closings, rf's closing and cmp_en follow tap2.
+  task automatic check_edge(input int phase, input string vr, input bit cal, input logic refresh, input string where);
+    logic [31:0] after;
+    logic        enable;
+    after  = expected_word(phase, vr, cal);
+    enable = phase == PH3 || phase == PHC;
+
+    #(TAP1 / 2);
+    check(sw === ((sw_before & after) | (sw_before & ~after & free_plates())),
+          $sformatf("%s: sw %08h before tap1", where, sw));
+    check(rf === rf_before && cmp_en === enable_before, {where, ": rf or cmp_en moved before tap1"});
+
+    #((TAP1 + TAP2) / 2 - TAP1 / 2);
+    check(sw === (sw_before & after), $sformatf("%s: sw %08h between the taps", where, sw));
+    check(rf === (rf_before & refresh) && cmp_en === enable_before, {where, ": rf or cmp_en between the taps"});
+
+    #(1.0 - (TAP1 + TAP2) / 2);
+    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, {where, ": unknown output"});
+    check(sw === after, $sformatf("%s: sw %08h, table gives %08h", where, sw, after));
+    check(rf === refresh, {where, ": rf"});
+    check(cmp_en === enable, {where, ": cmp_en"});
     check(busy === (phase != IDLE), {where, ": busy"});
     check(valid === valid_due, {where, ": valid"});
     if (valid_due)
       check(code === code_held, $sformatf("%s: code %0d, expected %0d", where, code, code_held));
     else
       check(code === code_held, {where, ": code did not hold"});
+
+    sw_before     = after;
+    rf_before     = refresh;
+    enable_before = enable;
   endtask
 
-  // one clock of idle, entered from the previous clock
+  // one clock of idle, entered from the previous clock; rf toggles in idle
   task automatic idle_clock;
     @(posedge clk);
-    #1;
-    check_outputs(IDLE, "z", 1'b0, "idle");
+    check_edge(IDLE, "z", 1'b0, !rf_before, "idle");
     valid_due = 1'b0;
     @(negedge clk);
     {h, l} = 2'($urandom);
@@ -134,13 +175,15 @@ module ctrl_seq_tb;
 
   // hs and ls hold the decisions with the first one as msb. Entered just after a negedge, in
   // the clock before PH1, and left after the negedge of the last PHC, so chain can request the
-  // next conversion on time.
-  task automatic convert(input logic [9:0] hs, input logic [9:0] ls, input bit cal, input bit chain);
+  // next conversion on time. A held start was given during the start-up count.
+  task automatic convert(input logic [9:0] hs, input logic [9:0] ls, input bit cal, input bit chain, input bit held);
     int    phase, cycle, decision;
     string vr;
-    start   = 1'b1;
-    cal_req = cal;
-    vr      = "z";
+    if (!held) begin
+      start   = 1'b1;
+      cal_req = cal;
+    end
+    vr = "z";
 
     for (int clock = 0; clock < 84; clock++) begin
       if (clock < 3) begin
@@ -154,8 +197,8 @@ module ctrl_seq_tb;
         vr = vr_of(hs[9 - cycle], ls[9 - cycle]);
 
       @(posedge clk);
-      #1;
-      check_outputs(phase, vr, cal, $sformatf("clock %0d phase %0d", clock, phase));
+      check_edge(phase, vr, cal, phase == PH1 || phase == PH4 || phase == PH7 || phase == PHA,
+                 $sformatf("clock %0d phase %0d", clock, phase));
       valid_due = 1'b0;
 
       @(negedge clk);
@@ -178,6 +221,21 @@ module ctrl_seq_tb;
     code_held = combine(hs, ls);
   endtask
 
+  // idle clocks of the start-up count, entered and left just after a negedge; a start and cal_req
+  // go in for one clock after the clock named by at, and a start given before stays up
+  task automatic count_clocks(input int at, input bit cal);
+    for (int clock = 1; clock <= STARTUP; clock++) begin
+      idle_clock();
+      if (at > 0 && clock == at) begin
+        start   = 1'b1;
+        cal_req = cal;
+      end else if (at > 0 && clock == at + 1) begin
+        start   = 1'b0;
+        cal_req = 1'b0;
+      end
+    end
+  endtask
+
   // clocks from PH1 to the last PHC, counted apart from the sequence above
   int since_ph1 = 0;
   int conversion_clocks = 0;
@@ -195,20 +253,31 @@ module ctrl_seq_tb;
   logic [9:0] hs, ls;
 
   initial begin
-    // reset over two edges
+    sw_before = expected_word(IDLE, "z", 1'b0);
+
+    // reset before any clock or tap edge
+    #0.1;
+    rst_n = 1'b0;
+    #0.9;
+    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output in reset");
+    check(sw === sw_before && rf === 1'b0 && cmp_en === 1'b0, "idle word in reset");
     @(negedge clk);
     @(negedge clk);
     #1;
-    check(^{sw, cmp_en, code, valid, busy} !== 1'bx, "unknown output in reset");
-    check(sw === expected_word(IDLE, "z", 1'b0), "idle word in reset");
+    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output in reset after clocks");
     rst_n = 1'b1;
+
+    // start and cal_req in count clock 10: the calibration starts when the count ends
+    count_clocks(10, 1'b1);
+    convert(10'b0000000000, 10'b1111111111, 1'b1, 1'b0, 1'b1);
     idle_clock();
-    idle_clock();
+    check(conversion_clocks == 84, $sformatf("conversion took %0d clocks", conversion_clocks));
+    check(code === 10'd511, $sformatf("calibration gives %0d, expected 511", code));
 
     // example of the combination: B1 = 1001000100, B0 = 0100101010
     hs = 10'b1001000100;
     ls = 10'b0100101010 | hs;  // l is high wherever h is
-    convert(hs, ls, 1'b0, 1'b0);
+    convert(hs, ls, 1'b0, 1'b0, 1'b0);
     check(combine(hs, ls) == 10'd729, "bench combination of the example");
     idle_clock();
     check(conversion_clocks == 84, $sformatf("conversion took %0d clocks", conversion_clocks));
@@ -216,49 +285,61 @@ module ctrl_seq_tb;
     idle_clock();
 
     // zero input, every decision h=0 l=1
-    convert(10'b0000000000, 10'b1111111111, 1'b0, 1'b0);
+    convert(10'b0000000000, 10'b1111111111, 1'b0, 1'b0, 1'b0);
     idle_clock();
     check(code === 10'd511, $sformatf("zero input gives %0d, expected 511", code));
 
     // every VR case, including h=1 with l=0
     hs = 10'b1100110011;
     ls = 10'b1010101010;
-    convert(hs, ls, 1'b0, 1'b0);
+    convert(hs, ls, 1'b0, 1'b0, 1'b0);
     idle_clock();
     check(code === combine(hs, ls), "h=1 with l=0 counts as p");
 
     // full scale at both ends
-    convert(10'b1111111111, 10'b1111111111, 1'b0, 1'b0);
+    convert(10'b1111111111, 10'b1111111111, 1'b0, 1'b0, 1'b0);
     idle_clock();
     check(code === 10'd1023, $sformatf("top gives %0d", code));
-    convert(10'b0000000000, 10'b0000000000, 1'b0, 1'b0);
+    convert(10'b0000000000, 10'b0000000000, 1'b0, 1'b0, 1'b0);
     idle_clock();
     check(code === 10'd0, $sformatf("bottom gives %0d", code));
 
     // back to back, the second one in calibration
-    convert(10'b0000000000, 10'b1111111111, 1'b0, 1'b1);
-    convert(10'b0111111111, 10'b1111111111, 1'b1, 1'b1);
+    convert(10'b0000000000, 10'b1111111111, 1'b0, 1'b1, 1'b0);
+    convert(10'b0111111111, 10'b1111111111, 1'b1, 1'b1, 1'b0);
     check(conversion_clocks == 84, $sformatf("first of three took %0d clocks", conversion_clocks));
-    convert(10'b1001000100, 10'b1101101110, 1'b0, 1'b0);
+    convert(10'b1001000100, 10'b1101101110, 1'b0, 1'b0, 1'b0);
     check(conversion_clocks == 84, $sformatf("second of three took %0d clocks", conversion_clocks));
     idle_clock();
     check(conversion_clocks == 84, $sformatf("third of three took %0d clocks", conversion_clocks));
     check(code === 10'd729, "third of three");
     idle_clock();
 
-    // asynchronous reset in a conversion
+    // asynchronous reset in a conversion, between tap1 and tap2 of an edge
     start = 1'b1;
     repeat (10) @(negedge clk);
     start = 1'b0;
-    #5;
+    @(posedge clk);
+    #((TAP1 + TAP2) / 2);
     rst_n = 1'b0;
-    #1;
-    check(sw === expected_word(IDLE, "z", 1'b0) && !busy && !valid && !cmp_en && code === 10'd0,
+    #0.1;
+    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output after a reset in a conversion");
+    check(sw === expected_word(IDLE, "z", 1'b0) && !rf && !busy && !valid && !cmp_en && code === 10'd0,
           "reset in a conversion");
     @(negedge clk);
     rst_n = 1'b1;
-    code_held = '0;
+    code_held     = '0;
+    sw_before     = expected_word(IDLE, "z", 1'b0);
+    rf_before     = 1'b0;
+    enable_before = 1'b0;
+
+    // a start held through the whole count
+    start = 1'b1;
+    count_clocks(0, 1'b0);
+    start = 1'b0;
+    convert(10'b1001000100, 10'b1101101110, 1'b0, 1'b0, 1'b1);
     idle_clock();
+    check(code === 10'd729, "conversion after a reset");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
