@@ -1,26 +1,14 @@
 leak: drift of the charge on CR1 and C3 through their holds, with the outputs swung away from the held levels
 
-.param tclk=50n tword=0.5n tedge=0.2n
+.param tclk=50n tedge=0.2n
 
-* one bit of the switch word: a level for each clock from idle to PHB
-.subckt word bit params: p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0
-vword level 0 pwl(0 {p0*vdd}
-+ {1*tclk+tword} {p0*vdd} {1*tclk+tword+tedge} {p1*vdd}
-+ {2*tclk+tword} {p1*vdd} {2*tclk+tword+tedge} {p2*vdd}
-+ {3*tclk+tword} {p2*vdd} {3*tclk+tword+tedge} {p3*vdd}
-+ {4*tclk+tword} {p3*vdd} {4*tclk+tword+tedge} {p4*vdd}
-+ {5*tclk+tword} {p4*vdd} {5*tclk+tword+tedge} {p5*vdd}
-+ {6*tclk+tword} {p5*vdd} {6*tclk+tword+tedge} {p6*vdd}
-+ {7*tclk+tword} {p6*vdd} {7*tclk+tword+tedge} {p7*vdd}
-+ {8*tclk+tword} {p7*vdd} {8*tclk+tword+tedge} {p8*vdd}
-+ {9*tclk+tword} {p8*vdd} {9*tclk+tword+tedge} {p9*vdd})
-rword level bit 100
-.ends
+* idle, PH3, PH4, PH5 and PH6 with VR = 0, PH7, PH8, PH9, PHA and PHB from 25 ns on
+.include $ROOT/build/benches/leak.inc
 
 * switch network with its references and stand-ins for the OTA; the outputs sit at
 * sign*0.4 V until the swing time and at -sign*0.4 V after it
-.subckt column clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 vdda vddd params: swing=0 sign=1
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rs rsb vdda vddd 0 swnet
+.subckt column clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd params: swing=0 sign=1
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
 
 vcm_level vcm_level 0 0.6
 rvcm vcm_level vcm 50
@@ -52,60 +40,26 @@ crsb rsb 0 90f
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vclk clk_source 0 pulse(0 {vdd} {tclk-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+vclk clk_source 0 pulse(0 {vdd} {tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_source clk 50
 
-*            idle PH3 PH4 PH5 PH6 PH7 PH8 PH9 PHA PHB
-xword0 sw0 word p0=1 p1=0 p2=1 p3=0 p4=0 p5=1 p6=0 p7=0 p8=1 p9=0 $ xr
-xword1 sw1 word p0=1 p1=0 p2=1 p3=1 p4=0 p5=1 p6=1 p7=0 p8=1 p9=1 $ sr
-xword2 sw2 word p0=0 p1=0 p2=0 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=1 $ a1x
-xword3 sw3 word p0=1 p1=1 p2=0 p3=0 p4=1 p5=1 p6=1 p7=1 p8=0 p9=0 $ a1c
-xword4 sw4 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b1i
-xword5 sw5 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=1 $ b1o
-xword6 sw6 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b1p
-xword7 sw7 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b1n
-xword8 sw8 word p0=1 p1=0 p2=0 p3=1 p4=1 p5=1 p6=1 p7=0 p8=0 p9=0 $ b1z
-xword9 sw9 word p0=0 p1=1 p2=0 p3=0 p4=1 p5=0 p6=0 p7=0 p8=0 p9=0 $ a2s
-xword10 sw10 word p0=1 p1=0 p2=0 p3=0 p4=0 p5=1 p6=1 p7=1 p8=0 p9=0 $ a2c
-xword11 sw11 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b2i
-xword12 sw12 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=0 $ b2o
-xword13 sw13 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b2p
-xword14 sw14 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b2n
-xword15 sw15 word p0=1 p1=0 p2=0 p3=0 p4=1 p5=1 p6=1 p7=0 p8=0 p9=0 $ b2z
-xword16 sw16 word p0=0 p1=0 p2=0 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=1 $ a3x
-xword17 sw17 word p0=1 p1=1 p2=1 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ a3c
-xword18 sw18 word p0=0 p1=0 p2=0 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b3o
-xword19 sw19 word p0=1 p1=1 p2=1 p3=0 p4=0 p5=0 p6=0 p7=0 p8=0 p9=1 $ b3z
-xword20 sw20 word p0=0 p1=0 p2=0 p3=0 p4=1 p5=0 p6=0 p7=0 p8=0 p9=0 $ a4s
-xword21 sw21 word p0=1 p1=1 p2=1 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ a4c
-xword22 sw22 word p0=0 p1=0 p2=0 p3=0 p4=1 p5=0 p6=0 p7=0 p8=0 p9=0 $ b4o
-xword23 sw23 word p0=1 p1=1 p2=1 p3=1 p4=0 p5=0 p6=0 p7=0 p8=0 p9=0 $ b4z
-xword24 sw24 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=1 p7=0 p8=0 p9=0 $ r1x
-xword25 sw25 word p0=1 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=1 p9=1 $ r1c
-xword26 sw26 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=1 p7=0 p8=0 p9=0 $ q1o
-xword27 sw27 word p0=1 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=1 p9=1 $ q1z
-xword28 sw28 word p0=0 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=0 $ r2s
-xword29 sw29 word p0=1 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=1 p9=1 $ r2c
-xword30 sw30 word p0=0 p1=1 p2=0 p3=0 p4=0 p5=0 p6=0 p7=1 p8=0 p9=0 $ q2o
-xword31 sw31 word p0=1 p1=0 p2=0 p3=0 p4=0 p5=0 p6=0 p7=0 p8=1 p9=1 $ q2z
-
-* CR1 samples +0.4 V in PH3 and holds PH4 to PH7 with its summing plate on vcmi;
+* CR1 samples +0.4 V in PH3 and holds PH4 to PH7 with both plates open;
 * C3 samples -0.4 V in PH5 and holds PH6 to PHA with both plates open
-xcr1 clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 vdda vddd column swing={2*tclk+5n} sign=1
-xc3 clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 vdda vddd column swing={4*tclk+5n} sign=-1
+xcr1 clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column swing={1.5*tclk+5n} sign=1
+xc3 clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column swing={3.5*tclk+5n} sign=-1
 
 .control
 set num_threads=1
 save xcr1.xsw.r1_sum_p xcr1.xsw.r1_free_p xcr1.xsw.r1_sum_m xcr1.xsw.r1_free_m
 + xc3.xsw.c3_sum_p xc3.xsw.c3_free_p xc3.xsw.c3_sum_m xc3.xsw.c3_free_m
-tran 0.5n 460n
+tran 0.5n 435n
 
 * read each hold from 5 ns after its first edge to 1 ns before the edge that ends it
 let lsb = 0.8/1024
-let r1_start = 2*50n + 5n
-let r1_end = 6*50n - 1n
-let c3_start = 4*50n + 5n
-let c3_end = 9*50n - 1n
+let r1_start = 75n + 5n
+let r1_end = 275n - 1n
+let c3_start = 175n + 5n
+let c3_end = 425n - 1n
 let held_r1 = v(xcr1.xsw.r1_sum_p) - v(xcr1.xsw.r1_free_p) - v(xcr1.xsw.r1_sum_m) + v(xcr1.xsw.r1_free_m)
 let held_c3 = v(xc3.xsw.c3_sum_p) - v(xc3.xsw.c3_free_p) - v(xc3.xsw.c3_sum_m) + v(xc3.xsw.c3_free_m)
 meas tran r1_first find held_r1 at=$&r1_start

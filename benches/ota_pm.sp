@@ -24,8 +24,8 @@ rck ck1 clk 50
 * the column around amp
 xbias ibias vcmi vcasn vcasp vbcm vdda_amp 0 bias
 xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda_amp 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rs rsb vdda vddd 0 swnet
-xcmp outp outm vrefp vrefm cmp_en clk h l vdda vddd 0 cmp15
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
 vcmpen cmp_en 0 0
 
 * tian probes: differential at the outputs, common mode at the cmfb node
@@ -75,7 +75,7 @@ rusage time
 
 set networks = ( ph2 ph3 ph5 ph6 ph8 ph9 phb phc pha )
 set wlo = ( 3110 4648 262 33544 34058 5160 38 4648 3 )
-set whi = ( 43690 26282 165 80 1280 23040 43529 26266 43520 )
+set whi = ( 26282 26282 165 80 1280 23040 26121 26266 43520 )
 foreach index 1 2 3 4 5 6 7 8 9
   set network = $networks[$index]
   alterparam wlo = $wlo[$index]

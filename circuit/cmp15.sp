@@ -1,15 +1,9 @@
-.subckt cmp15 inp inm vrefp vrefm cmp_en clk h l vdda vddd vss
+.subckt cmp15 inp inm vrefp vrefm cmp_en tap2 h l vdda vddd vss
 
 * strobe
-* the reset must start at least 0.5 ns after the rising edge, once the sampling
-* switches on inp and inm have opened, so clk is delayed twice and cmp_en, which
-* moves just after that edge, once more to keep it from cutting the strobe short
-xclk1 clk_1 clk vddd vss sg13g2_dlygate4sd3_1
-xclk2 clk_delayed clk_1 vddd vss sg13g2_dlygate4sd3_1
-xen1 en_1 cmp_en vddd vss sg13g2_dlygate4sd3_1
-xen2 en_2 en_1 vddd vss sg13g2_dlygate4sd3_1
-xen3 en_delayed en_2 vddd vss sg13g2_dlygate4sd3_1
-xstrobe strobe clk_delayed en_delayed vddd vss sg13g2_nor2b_1
+* the latch resets at tap2's rise, after the summing plates have opened at the edge, so the kick of
+* its reset reaches no capacitor that still samples the outputs
+xstrobe strobe tap2 cmp_en vddd vss sg13g2_nor2b_1
 cw_strobe strobe vss 3f
 
 * latches

@@ -15,7 +15,7 @@ xn d gn s vss sg13_lv_nmos w=8u l=0.13u ng=2 ad={8u*0.19u} pd={8u+2*0.38u} as={8
 xp d gp s vdda sg13_lv_pmos w=12u l=0.13u ng=2 ad={12u*0.19u} pd={12u+2*0.38u} as={12u*0.34u} ps={2*(12u+0.68u)} $ 0.55 kOhm at vrefp, 2.9 kOhm worst case at ss_cold
 .ends
 
-.subckt swnet xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rs rsb vdda vddd vss
+.subckt swnet xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd vss
 
 * capacitors, p side
 xc1_p c1_sum_p c1_free_p cap_cmim w=14.1u l=14.1u $ 300 fF for kT/C
@@ -68,11 +68,6 @@ cw_r1_free_m r1_free_m vss 4f
 cw_r2_free_m r2_free_m vss 4f
 cw_out_m outm vss 10f
 cw_vin_m vinm vss 2f
-cw_enable_summing enable_summing vss 8f
-cw_enable_free1 enable_free1 vss 8f
-cw_enable_free2 enable_free2 vss 8f
-cw_rs rs vss 5f
-cw_rsb rsb vss 5f
 
 * summing-plate switches, p side
 xxr_p xp vcmi gn_xr vss sw_summing
@@ -148,127 +143,140 @@ xq1z_m r1_free_m vcm gn_q1z gp_q1z vdda vss tg_plate
 xq2o_m outm r2_free_m gn_q2o gp_q2o vdda vss tg_output
 xq2z_m r2_free_m vcm gn_q2z gp_q2z vdda vss tg_plate
 
-* output short
-xshort outp outm rs rsb vdda vss tg_output
+* output short, on xr's gates since no free plate meets the outputs in a reset phase
+xshort outp outm gn_xr gp_xr vdda vss tg_output
 
-* gate pulse
-xdelay1 clk_delay1 clk vddd vss sg13g2_dlygate4sd3_1 $ four sd3 cells hold the pulse at 1.3 to 1.7 ns over the corners
-xdelay2 clk_delay2 clk_delay1 vddd vss sg13g2_dlygate4sd3_1
-xdelay3 clk_delay3 clk_delay2 vddd vss sg13g2_dlygate4sd3_1
-xdelay4 clk_delay4 clk_delay3 vddd vss sg13g2_dlygate4sd3_1
-xdelay_b clk_delay_b clk_delay4 vddd vss sg13g2_inv_1
-xpulse_summing enable_summing clk clk_delay_b vddd vss sg13g2_nand2_2 $ ten to fifteen inputs on each nand2_2 keep the gate low within 0.19 ns
-xpulse_free1 enable_free1 clk clk_delay_b vddd vss sg13g2_nand2_2
-xpulse_free2 enable_free2 clk clk_delay_b vddd vss sg13g2_nand2_2
+* delay line
+xtap1 tap1 clk vddd vss sg13g2_dlygate4sd3_1 $ one sd3 cell keeps tap1 0.3 ns behind clk at ff_hot
+xtap2 tap2 tap1 vddd vss sg13g2_dlygate4sd3_1
 
 * summing-plate drivers, inv_1 for two 3u gates
-xnand_xr close_xr enable_summing sw0 vddd vss sg13g2_nand2_1
-xinv_xr gn_xr close_xr vddd vss sg13g2_inv_1
-xnand_sr close_sr enable_summing sw1 vddd vss sg13g2_nand2_1
-xinv_sr gn_sr close_sr vddd vss sg13g2_inv_1
-xnand_a1x close_a1x enable_summing sw2 vddd vss sg13g2_nand2_1
-xinv_a1x gn_a1x close_a1x vddd vss sg13g2_inv_1
-xnand_a1c close_a1c enable_summing sw3 vddd vss sg13g2_nand2_1
-xinv_a1c gn_a1c close_a1c vddd vss sg13g2_inv_1
-xnand_a2s close_a2s enable_summing sw9 vddd vss sg13g2_nand2_1
-xinv_a2s gn_a2s close_a2s vddd vss sg13g2_inv_1
-xnand_a2c close_a2c enable_summing sw10 vddd vss sg13g2_nand2_1
-xinv_a2c gn_a2c close_a2c vddd vss sg13g2_inv_1
-xnand_a3x close_a3x enable_summing sw16 vddd vss sg13g2_nand2_1
-xinv_a3x gn_a3x close_a3x vddd vss sg13g2_inv_1
-xnand_a3c close_a3c enable_summing sw17 vddd vss sg13g2_nand2_1
-xinv_a3c gn_a3c close_a3c vddd vss sg13g2_inv_1
-xnand_a4s close_a4s enable_summing sw20 vddd vss sg13g2_nand2_1
-xinv_a4s gn_a4s close_a4s vddd vss sg13g2_inv_1
-xnand_a4c close_a4c enable_summing sw21 vddd vss sg13g2_nand2_1
-xinv_a4c gn_a4c close_a4c vddd vss sg13g2_inv_1
-xnand_r1x close_r1x enable_summing sw24 vddd vss sg13g2_nand2_1
-xinv_r1x gn_r1x close_r1x vddd vss sg13g2_inv_1
-xnand_r1c close_r1c enable_summing sw25 vddd vss sg13g2_nand2_1
-xinv_r1c gn_r1c close_r1c vddd vss sg13g2_inv_1
-xnand_r2s close_r2s enable_summing sw28 vddd vss sg13g2_nand2_1
-xinv_r2s gn_r2s close_r2s vddd vss sg13g2_inv_1
-xnand_r2c close_r2c enable_summing sw29 vddd vss sg13g2_nand2_1
-xinv_r2c gn_r2c close_r2c vddd vss sg13g2_inv_1
+xoff_xr gp_xr sw0 vddd vss sg13g2_inv_4 $ gp_xr and gn_xr also drive the output short's 24u and 16u
+xon_xr gn_xr gp_xr vddd vss sg13g2_inv_4
+xoff_sr off_sr sw1 vddd vss sg13g2_inv_1
+xon_sr gn_sr off_sr vddd vss sg13g2_inv_1
+xoff_a1x off_a1x sw2 vddd vss sg13g2_inv_1
+xon_a1x gn_a1x off_a1x vddd vss sg13g2_inv_1
+xoff_a1c off_a1c sw3 vddd vss sg13g2_inv_1
+xon_a1c gn_a1c off_a1c vddd vss sg13g2_inv_1
+xoff_a2s off_a2s sw9 vddd vss sg13g2_inv_1
+xon_a2s gn_a2s off_a2s vddd vss sg13g2_inv_1
+xoff_a2c off_a2c sw10 vddd vss sg13g2_inv_1
+xon_a2c gn_a2c off_a2c vddd vss sg13g2_inv_1
+xoff_a3x off_a3x sw16 vddd vss sg13g2_inv_1
+xon_a3x gn_a3x off_a3x vddd vss sg13g2_inv_1
+xoff_a3c off_a3c sw17 vddd vss sg13g2_inv_1
+xon_a3c gn_a3c off_a3c vddd vss sg13g2_inv_1
+xoff_a4s off_a4s sw20 vddd vss sg13g2_inv_1
+xon_a4s gn_a4s off_a4s vddd vss sg13g2_inv_1
+xoff_a4c off_a4c sw21 vddd vss sg13g2_inv_1
+xon_a4c gn_a4c off_a4c vddd vss sg13g2_inv_1
+xoff_r1x off_r1x sw24 vddd vss sg13g2_inv_1
+xon_r1x gn_r1x off_r1x vddd vss sg13g2_inv_1
+xoff_r1c off_r1c sw25 vddd vss sg13g2_inv_1
+xon_r1c gn_r1c off_r1c vddd vss sg13g2_inv_1
+xoff_r2s off_r2s sw28 vddd vss sg13g2_inv_1
+xon_r2s gn_r2s off_r2s vddd vss sg13g2_inv_1
+xoff_r2c off_r2c sw29 vddd vss sg13g2_inv_1
+xon_r2c gn_r2c off_r2c vddd vss sg13g2_inv_1
 
-* free-plate drivers, inv_4 for the 24u gates of the output switches and inv_2 elsewhere
-* each free-plate path has its delay cell after the gating nand, not before it, so every gate is
-* low before the word changes and the free plates still open about 0.3 ns after the summing plates.
-xnand_reset close_reset enable_free2 sw0 vddd vss sg13g2_nand2_1
-xdelay_reset late_reset close_reset vddd vss sg13g2_dlygate4sd3_1
-xinv_reset rs late_reset vddd vss sg13g2_inv_4
-xinvb_reset rsb rs vddd vss sg13g2_inv_8 $ rs and rsb also drive four refresh switches of the CMFB
-xnand_b1i close_b1i enable_free1 sw4 vddd vss sg13g2_nand2_1
-xdelay_b1i late_b1i close_b1i vddd vss sg13g2_dlygate4sd3_1
-xinv_b1i gn_b1i late_b1i vddd vss sg13g2_inv_2
-xinvb_b1i gp_b1i gn_b1i vddd vss sg13g2_inv_2
-xnand_b1o close_b1o enable_free1 sw5 vddd vss sg13g2_nand2_1
-xdelay_b1o late_b1o close_b1o vddd vss sg13g2_dlygate4sd3_1
-xinv_b1o gn_b1o late_b1o vddd vss sg13g2_inv_4
-xinvb_b1o gp_b1o gn_b1o vddd vss sg13g2_inv_4
-xnand_b1p close_b1p enable_free1 sw6 vddd vss sg13g2_nand2_1
-xdelay_b1p late_b1p close_b1p vddd vss sg13g2_dlygate4sd3_1
-xinv_b1p gn_b1p late_b1p vddd vss sg13g2_inv_2
-xinvb_b1p gp_b1p gn_b1p vddd vss sg13g2_inv_2
-xnand_b1n close_b1n enable_free1 sw7 vddd vss sg13g2_nand2_1
-xdelay_b1n late_b1n close_b1n vddd vss sg13g2_dlygate4sd3_1
-xinv_b1n gn_b1n late_b1n vddd vss sg13g2_inv_2
-xinvb_b1n gp_b1n gn_b1n vddd vss sg13g2_inv_2
-xnand_b1z close_b1z enable_free1 sw8 vddd vss sg13g2_nand2_1
-xdelay_b1z late_b1z close_b1z vddd vss sg13g2_dlygate4sd3_1
-xinv_b1z gn_b1z late_b1z vddd vss sg13g2_inv_2
-xinvb_b1z gp_b1z gn_b1z vddd vss sg13g2_inv_2
-xnand_b2i close_b2i enable_free1 sw11 vddd vss sg13g2_nand2_1
-xdelay_b2i late_b2i close_b2i vddd vss sg13g2_dlygate4sd3_1
-xinv_b2i gn_b2i late_b2i vddd vss sg13g2_inv_2
-xinvb_b2i gp_b2i gn_b2i vddd vss sg13g2_inv_2
-xnand_b2o close_b2o enable_free1 sw12 vddd vss sg13g2_nand2_1
-xdelay_b2o late_b2o close_b2o vddd vss sg13g2_dlygate4sd3_1
-xinv_b2o gn_b2o late_b2o vddd vss sg13g2_inv_4
-xinvb_b2o gp_b2o gn_b2o vddd vss sg13g2_inv_4
-xnand_b2p close_b2p enable_free1 sw13 vddd vss sg13g2_nand2_1
-xdelay_b2p late_b2p close_b2p vddd vss sg13g2_dlygate4sd3_1
-xinv_b2p gn_b2p late_b2p vddd vss sg13g2_inv_2
-xinvb_b2p gp_b2p gn_b2p vddd vss sg13g2_inv_2
-xnand_b2n close_b2n enable_free1 sw14 vddd vss sg13g2_nand2_1
-xdelay_b2n late_b2n close_b2n vddd vss sg13g2_dlygate4sd3_1
-xinv_b2n gn_b2n late_b2n vddd vss sg13g2_inv_2
-xinvb_b2n gp_b2n gn_b2n vddd vss sg13g2_inv_2
-xnand_b2z close_b2z enable_free1 sw15 vddd vss sg13g2_nand2_1
-xdelay_b2z late_b2z close_b2z vddd vss sg13g2_dlygate4sd3_1
-xinv_b2z gn_b2z late_b2z vddd vss sg13g2_inv_2
-xinvb_b2z gp_b2z gn_b2z vddd vss sg13g2_inv_2
-xnand_b3o close_b3o enable_free2 sw18 vddd vss sg13g2_nand2_1
-xdelay_b3o late_b3o close_b3o vddd vss sg13g2_dlygate4sd3_1
-xinv_b3o gn_b3o late_b3o vddd vss sg13g2_inv_4
-xinvb_b3o gp_b3o gn_b3o vddd vss sg13g2_inv_4
-xnand_b3z close_b3z enable_free2 sw19 vddd vss sg13g2_nand2_1
-xdelay_b3z late_b3z close_b3z vddd vss sg13g2_dlygate4sd3_1
-xinv_b3z gn_b3z late_b3z vddd vss sg13g2_inv_2
-xinvb_b3z gp_b3z gn_b3z vddd vss sg13g2_inv_2
-xnand_b4o close_b4o enable_free2 sw22 vddd vss sg13g2_nand2_1
-xdelay_b4o late_b4o close_b4o vddd vss sg13g2_dlygate4sd3_1
-xinv_b4o gn_b4o late_b4o vddd vss sg13g2_inv_4
-xinvb_b4o gp_b4o gn_b4o vddd vss sg13g2_inv_4
-xnand_b4z close_b4z enable_free2 sw23 vddd vss sg13g2_nand2_1
-xdelay_b4z late_b4z close_b4z vddd vss sg13g2_dlygate4sd3_1
-xinv_b4z gn_b4z late_b4z vddd vss sg13g2_inv_2
-xinvb_b4z gp_b4z gn_b4z vddd vss sg13g2_inv_2
-xnand_q1o close_q1o enable_free2 sw26 vddd vss sg13g2_nand2_1
-xdelay_q1o late_q1o close_q1o vddd vss sg13g2_dlygate4sd3_1
-xinv_q1o gn_q1o late_q1o vddd vss sg13g2_inv_4
-xinvb_q1o gp_q1o gn_q1o vddd vss sg13g2_inv_4
-xnand_q1z close_q1z enable_free2 sw27 vddd vss sg13g2_nand2_1
-xdelay_q1z late_q1z close_q1z vddd vss sg13g2_dlygate4sd3_1
-xinv_q1z gn_q1z late_q1z vddd vss sg13g2_inv_2
-xinvb_q1z gp_q1z gn_q1z vddd vss sg13g2_inv_2
-xnand_q2o close_q2o enable_free2 sw30 vddd vss sg13g2_nand2_1
-xdelay_q2o late_q2o close_q2o vddd vss sg13g2_dlygate4sd3_1
-xinv_q2o gn_q2o late_q2o vddd vss sg13g2_inv_4
-xinvb_q2o gp_q2o gn_q2o vddd vss sg13g2_inv_4
-xnand_q2z close_q2z enable_free2 sw31 vddd vss sg13g2_nand2_1
-xdelay_q2z late_q2z close_q2z vddd vss sg13g2_dlygate4sd3_1
-xinv_q2z gn_q2z late_q2z vddd vss sg13g2_inv_2
-xinvb_q2z gp_q2z gn_q2z vddd vss sg13g2_inv_2
+* free-plate drivers, inv_4 for the 24u and 16u gates of the output switches and inv_2 elsewhere
+xoff_b1i gp_b1i sw4 vddd vss sg13g2_inv_2
+xon_b1i gn_b1i gp_b1i vddd vss sg13g2_inv_2
+xoff_b1o gp_b1o sw5 vddd vss sg13g2_inv_4
+xon_b1o gn_b1o gp_b1o vddd vss sg13g2_inv_4
+xoff_b1p gp_b1p sw6 vddd vss sg13g2_inv_2
+xon_b1p gn_b1p gp_b1p vddd vss sg13g2_inv_2
+xoff_b1n gp_b1n sw7 vddd vss sg13g2_inv_2
+xon_b1n gn_b1n gp_b1n vddd vss sg13g2_inv_2
+xoff_b1z gp_b1z sw8 vddd vss sg13g2_inv_2
+xon_b1z gn_b1z gp_b1z vddd vss sg13g2_inv_2
+xoff_b2i gp_b2i sw11 vddd vss sg13g2_inv_2
+xon_b2i gn_b2i gp_b2i vddd vss sg13g2_inv_2
+xoff_b2o gp_b2o sw12 vddd vss sg13g2_inv_4
+xon_b2o gn_b2o gp_b2o vddd vss sg13g2_inv_4
+xoff_b2p gp_b2p sw13 vddd vss sg13g2_inv_2
+xon_b2p gn_b2p gp_b2p vddd vss sg13g2_inv_2
+xoff_b2n gp_b2n sw14 vddd vss sg13g2_inv_2
+xon_b2n gn_b2n gp_b2n vddd vss sg13g2_inv_2
+xoff_b2z gp_b2z sw15 vddd vss sg13g2_inv_2
+xon_b2z gn_b2z gp_b2z vddd vss sg13g2_inv_2
+xoff_b3o gp_b3o sw18 vddd vss sg13g2_inv_4
+xon_b3o gn_b3o gp_b3o vddd vss sg13g2_inv_4
+xoff_b3z gp_b3z sw19 vddd vss sg13g2_inv_2
+xon_b3z gn_b3z gp_b3z vddd vss sg13g2_inv_2
+xoff_b4o gp_b4o sw22 vddd vss sg13g2_inv_4
+xon_b4o gn_b4o gp_b4o vddd vss sg13g2_inv_4
+xoff_b4z gp_b4z sw23 vddd vss sg13g2_inv_2
+xon_b4z gn_b4z gp_b4z vddd vss sg13g2_inv_2
+xoff_q1o gp_q1o sw26 vddd vss sg13g2_inv_4
+xon_q1o gn_q1o gp_q1o vddd vss sg13g2_inv_4
+xoff_q1z gp_q1z sw27 vddd vss sg13g2_inv_2
+xon_q1z gn_q1z gp_q1z vddd vss sg13g2_inv_2
+xoff_q2o gp_q2o sw30 vddd vss sg13g2_inv_4
+xon_q2o gn_q2o gp_q2o vddd vss sg13g2_inv_4
+xoff_q2z gp_q2z sw31 vddd vss sg13g2_inv_2
+xon_q2z gn_q2z gp_q2z vddd vss sg13g2_inv_2
+
+* cmfb refresh driver
+xoff_rf rsb rf vddd vss sg13g2_inv_1 $ rs and rsb only drive the six 0.5u refresh switches of the cmfb
+xon_rf rs rsb vddd vss sg13g2_inv_1
+
+* wire loads of the gates, which run across both sides
+cw_gn_xr gn_xr vss 8f
+cw_gp_xr gp_xr vss 8f
+cw_gn_sr gn_sr vss 8f
+cw_gn_a1x gn_a1x vss 8f
+cw_gn_a1c gn_a1c vss 8f
+cw_gn_b1i gn_b1i vss 8f
+cw_gp_b1i gp_b1i vss 8f
+cw_gn_b1o gn_b1o vss 8f
+cw_gp_b1o gp_b1o vss 8f
+cw_gn_b1p gn_b1p vss 8f
+cw_gp_b1p gp_b1p vss 8f
+cw_gn_b1n gn_b1n vss 8f
+cw_gp_b1n gp_b1n vss 8f
+cw_gn_b1z gn_b1z vss 8f
+cw_gp_b1z gp_b1z vss 8f
+cw_gn_a2s gn_a2s vss 8f
+cw_gn_a2c gn_a2c vss 8f
+cw_gn_b2i gn_b2i vss 8f
+cw_gp_b2i gp_b2i vss 8f
+cw_gn_b2o gn_b2o vss 8f
+cw_gp_b2o gp_b2o vss 8f
+cw_gn_b2p gn_b2p vss 8f
+cw_gp_b2p gp_b2p vss 8f
+cw_gn_b2n gn_b2n vss 8f
+cw_gp_b2n gp_b2n vss 8f
+cw_gn_b2z gn_b2z vss 8f
+cw_gp_b2z gp_b2z vss 8f
+cw_gn_a3x gn_a3x vss 8f
+cw_gn_a3c gn_a3c vss 8f
+cw_gn_b3o gn_b3o vss 8f
+cw_gp_b3o gp_b3o vss 8f
+cw_gn_b3z gn_b3z vss 8f
+cw_gp_b3z gp_b3z vss 8f
+cw_gn_a4s gn_a4s vss 8f
+cw_gn_a4c gn_a4c vss 8f
+cw_gn_b4o gn_b4o vss 8f
+cw_gp_b4o gp_b4o vss 8f
+cw_gn_b4z gn_b4z vss 8f
+cw_gp_b4z gp_b4z vss 8f
+cw_gn_r1x gn_r1x vss 8f
+cw_gn_r1c gn_r1c vss 8f
+cw_gn_q1o gn_q1o vss 8f
+cw_gp_q1o gp_q1o vss 8f
+cw_gn_q1z gn_q1z vss 8f
+cw_gp_q1z gp_q1z vss 8f
+cw_gn_r2s gn_r2s vss 8f
+cw_gn_r2c gn_r2c vss 8f
+cw_gn_q2o gn_q2o vss 8f
+cw_gp_q2o gp_q2o vss 8f
+cw_gn_q2z gn_q2z vss 8f
+cw_gp_q2z gp_q2z vss 8f
+cw_rs rs vss 5f
+cw_rsb rsb vss 5f
+cw_tap1 tap1 vss 10f
+cw_tap2 tap2 vss 10f
 
 .ends

@@ -1,0 +1,76 @@
+hemcyc inject: charge that the PHC to PH4 edge leaves on C1, CR1 and CR2, at +0.4 V and -0.4 V of residue
+
+* vid = +-0.2 V with VR = 0 gives a PHC residue of twice the input
+.param vcmi=0.45 tedge=0.2n
+.param tph4=1375n
+.include $ROOT/build/benches/inject.inc
+.include $ROOT/benches/levels.inc
+.include $ROOT/tests/cases/pixel_sf.sp
+
+.subckt column vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en vdda vddd params: vid=0
+iref vdda ibias 5u
+xpix vinp vinm vcm pixel_sf vid={vid}
+xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
+xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb vcmfb vcmfb vdda 0 amp
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
+.ends
+
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+vddd vddd0 0 {vdd}
+rddd vddd0 vddd 0.5
+vck ck 0 pulse(0 {vdd} {25n-tedge/2} {tedge} {tedge} {25n-tedge} 50n)
+rck ck clk 50
+
+xhigh vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en vdda vddd column vid=0.2
+xlow vcm vcmi vrefp vrefm clk sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en vdda vddd column vid=-0.2
+
+.option rshunt=1e12
+.csparam tbefore={tph4-0.5n} tafter={tph4+2n} half={vdd/2}
+.control
+set num_threads=1
+save v(clk) v(xhigh.outp) v(xhigh.outm) v(xlow.outp) v(xlow.outm)
++ v(xhigh.xcmp.strobe) v(xhigh.xsw.gn_a1c) v(xhigh.xsw.gp_b1o) v(xhigh.xsw.gn_b1o)
++ v(xlow.xcmp.strobe) v(xlow.xsw.gn_a1c)
++ v(xhigh.xsw.c1_sum_p) v(xhigh.xsw.c1_free_p) v(xhigh.xsw.c1_sum_m) v(xhigh.xsw.c1_free_m)
++ v(xhigh.xsw.r1_sum_p) v(xhigh.xsw.r1_free_p) v(xhigh.xsw.r1_sum_m) v(xhigh.xsw.r1_free_m)
++ v(xhigh.xsw.r2_sum_p) v(xhigh.xsw.r2_free_p) v(xhigh.xsw.r2_sum_m) v(xhigh.xsw.r2_free_m)
++ v(xlow.xsw.c1_sum_p) v(xlow.xsw.c1_free_p) v(xlow.xsw.c1_sum_m) v(xlow.xsw.c1_free_m)
++ v(xlow.xsw.r1_sum_p) v(xlow.xsw.r1_free_p) v(xlow.xsw.r1_sum_m) v(xlow.xsw.r1_free_m)
++ v(xlow.xsw.r2_sum_p) v(xlow.xsw.r2_free_p) v(xlow.xsw.r2_sum_m) v(xlow.xsw.r2_free_m)
+tran 1n 1380n
+rusage time
+
+* residue and held differential voltage of each capacitor, before and after the edge
+foreach case high low
+  let residue = v(x{$case}.outp) - v(x{$case}.outm)
+  meas tran residue_{$case} find residue at=$&tbefore
+  let residue_{$case}_mv = 1000*residue_{$case}
+  echo "residue_{$case}_mv = $&residue_{$case}_mv"
+  foreach cap c1 r1 r2
+    let held = v(x{$case}.xsw.{$cap}_sum_p) - v(x{$case}.xsw.{$cap}_free_p) - v(x{$case}.xsw.{$cap}_sum_m) + v(x{$case}.xsw.{$cap}_free_m)
+    meas tran before find held at=$&tbefore
+    meas tran after find held at=$&tafter
+    let shift_mv = 1000*(after - before)
+    let charge_fc = 300e-15*(after - before)*1e15
+    echo "shift_{$cap}_{$case}_mv = $&shift_mv"
+    echo "charge_{$cap}_{$case}_fc = $&charge_fc"
+  end
+end
+
+* order at the edge: the summing gate of C1 past 0.8 V, the strobe's end, the free gate of C1
+meas tran t_clk when v(clk)=half rise=1 td=$&tbefore
+meas tran t_summing when v(xhigh.xsw.gn_a1c)=0.8 fall=1 td=$&tbefore
+meas tran t_strobe when v(xhigh.xcmp.strobe)=half fall=1 td=$&tbefore
+meas tran t_free when v(xhigh.xsw.gp_b1o)=half rise=1 td=$&tbefore
+let summing_ns = 1e9*(t_summing - t_clk)
+let strobe_ns = 1e9*(t_strobe - t_clk)
+let free_ns = 1e9*(t_free - t_clk)
+let strobe_margin_ns = strobe_ns - summing_ns
+echo "summing_off_ns = $&summing_ns"
+echo "strobe_end_ns = $&strobe_ns"
+echo "free_off_ns = $&free_ns"
+echo "strobe_margin_ns = $&strobe_margin_ns"
+.endc
+.end

@@ -17,13 +17,13 @@ the input, the output, a reference or vcm).
 
 ## Control word
 
-The controller drives 32 switch bits and the comparator enable. A bit at 1 closes its switch on both
-sides. VR is applied through b1p, b1n, b1z (C1) and b2p, b2n, b2z (C2): p puts vrefp on the p side
+The controller drives 32 switch bits, the CMFB refresh bit rf and the comparator enable. A bit at 1
+closes its switch on both sides. VR is applied through b1p, b1n, b1z (C1) and b2p, b2n, b2z (C2): p puts vrefp on the p side
 and vrefm on the m side (VR = +Vref), n the reverse (VR = -Vref), z puts vcm on both (VR = 0).
 
 | Bit | Name | Switch |
 |---|---|---|
-| 0 | xr | X to vcmi on both sides, outp to outm, CMFB refresh |
+| 0 | xr | X to vcmi on both sides, outp to outm |
 | 1 | sr | S to vcmi |
 | 2 | a1x | C1 summing plate to X |
 | 3 | a1c | C1 summing plate to vcmi |
@@ -55,8 +55,10 @@ and vrefm on the m side (VR = +Vref), n the reverse (VR = -Vref), z puts vcm on 
 | 29 | r2c | CR2 summing plate to vcmi |
 | 30 | q2o | CR2 free plate to out |
 | 31 | q2z | CR2 free plate to vcm |
+| - | rf | CMFB refresh capacitors to the outputs and vcmfb, otherwise to vcm and vbcm |
+| - | cmp_en | comparator enable |
 
-cmp_en is high in PH3 and PHC. The comparator strobes while cmp_en is high and clk is low.
+cmp_en is high in PH3 and PHC. The comparator strobes while cmp_en is high and tap2 is low.
 
 ## Phases
 
@@ -70,7 +72,7 @@ opened. VR stands for p, n or z from the decision registered at the start of PH4
 |---|---|---|
 | idle | xr sr a1c b1z a2c b2z a3c b3z a4c b4z r1c q1z r2c q2z | every capacitor empty |
 | PH1 | xr sr a1c b1i a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z | reset, C1 samples vin, C2 tracks vin |
-| PH2 | sr a1x b1o a2c b2i a3c b3z a4c b4z r1c q1z r2c q2z | C1 in feedback, Cc stores the error, C2 tracks vin |
+| PH2 | sr a1x b1o a2c b2i a3c b3z a4c b4z r1c q1o r2c q2o | C1 in feedback, Cc stores the error, C2 tracks vin, CR1 CR2 sample |
 | PH3 | a1c b1o a2s b2o a3c b3z a4c b4z r1c q1o r2c q2o | C2 in feedback through Cc, C1 CR1 CR2 sample, decision |
 | PH4 | xr sr a3c b3z a4c b4z | reset, C3 and C4 emptied, C1 C2 CR1 CR2 hold |
 | PH5 | sr a1x b1(VR) a3x b3o a4c b4z | C1's charge (Vres - VR) moves to C3, Cc stores |
@@ -79,17 +81,54 @@ opened. VR stands for p, n or z from the decision registered at the start of PH4
 | PH8 | sr a1c b1z a2c b2z r1x q1o | CR1 in feedback, Cc stores |
 | PH9 | a1c b1o a2c b2o r1c q1z r2s q2o | CR2 in feedback through Cc, C1 and C2 sample |
 | PHA | xr sr r1c q1z r2c q2z | reset, C1 C2 C3 C4 hold |
-| PHB | sr a1x b1o a3x b3z r1c q1z r2c q2z | C3's charge returns to C1, Cc stores |
+| PHB | sr a1x b1o a3x b3z r1c q1o r2c q2o | C3's charge returns to C1, Cc stores, CR1 CR2 sample |
 | PHC | a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o | C4's charge returns to C2 through Cc, C1 CR1 CR2 sample, decision |
+
+CR1 and CR2 sample the output from PH2 and PHB on, one phase before the decision phases PH3 and PHC,
+so those phases start near their final value. CR1 and CR2 are empty when they start, because PH1 and
+PHA reset them, and their summing plates stay on vcmi, so the early sample does not enter the residue.
 
 In a conversion with cal_req set, b1z and b2z take the place of b1i and b2i in PH1 and PH2, so both
 sampling capacitors see vcm (input shorted).
 
+The phase table is kept once, in benches/phase_pwl.py. The controller's word table
+(rtl/hemcyc_phases.svh) and the switch words of the block benches are generated from it, and the unit
+tests compare this page, the controller's testbench and the static words of ota_pm with it.
+
+## Refresh and start-up
+
+rf closes the CMFB refresh capacitors onto the outputs. In a conversion it follows the reset phases
+(PH1, PH4, PH7 and PHA), where nothing samples the outputs. While the column is idle, and during the
+start-up count, it toggles every clock, so the refresh capacitors spend one clock on the outputs and
+one clock recharging to vcm - vbcm. After rst_n rises the controller holds the idle word for 16 clocks
+before busy can rise. A start that arrives during the count is held, together with cal_req, and the
+conversion begins when the count ends.
+
 ## Timing
 
-The controller's outputs change shortly after the rising clock edge. A gate pulse built from clk in
-the driver section of swnet holds every switch open from the rising edge until 1 to 2 ns later, so the
-old switches open at once and the new ones close when the pulse ends. The summing-plate switches
-(xr's X switch, sr, a*, r*) open with the gate, and the free-plate switches (b*, q*, the output
-short and the CMFB refresh) about 0.3 ns later through a delay cell behind each bit's gating NAND,
-so a summing plate always opens first and every enable is low before the word changes.
+The controller registers the word W at the rising clock edge and copies it into a second register P
+at the rising edge of tap2. A delay line of two kit delay cells in swnet makes tap1 from clk and tap2
+from tap1. The outputs move in three ordered instants after each rising edge.
+
+| Instant | Switches that move | Output |
+|---|---|---|
+| clock edge | summing-plate switches that open (xr, sr, a*, r*) | P & W |
+| tap1 | free-plate switches that open (b*, q*) and rf | (P & W) \| (P & ~W & ~tap1) |
+| tap2 | every switch that closes, cmp_en | W, once P has taken it |
+
+A capacitor that starts to hold therefore opens its summing plate first, and the charge that its
+free-plate switch injects on opening has no path onto it. A free plate that changes source opens
+before the new switch closes. The comparator's strobe is cmp_en and not tap2, from one nor2b cell, so
+it evaluates from tap2's fall in the second half of PH3 and PHC and resets at tap2's rise, after the
+summing plates of C1, CR1 and CR2 have opened.
+
+| Delay after clk (50 %) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tap1 | 0.42 ns | 0.49 ns | 0.38 ns |
+| tap2 | 0.82 ns | 0.98 ns | 0.74 ns |
+
+The d_cosim bridges add about 0.45 ns to each instant. Each bit has its own driver of two kit
+inverters: the first gives the inverted bit to the PMOS gates of a transmission gate, the second the bit
+to the NMOS gates, so a switch moves only when its own bit changes. The output short shares xr's
+driver, since no free plate meets the outputs in a reset phase. rf drives rs and rsb, which also drive
+the refresh switches of the CMFB.
