@@ -61,9 +61,12 @@ $(BUILD)/benches/word.inc: benches/phase_pwl.py
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py word > $@
 
+# ota_settle: a conversion into PHC, and the same with PHB and PHC held six clocks each
 $(BUILD)/benches/settle.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
-	python3 benches/phase_pwl.py pwl idle:16 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc:8 > $@
+	python3 benches/phase_pwl.py pwl --prefix conv_ idle:16 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc:2 > $@
+	python3 benches/phase_pwl.py pwl --prefix held_ idle:16 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb:6 phc:6 >> $@
+	python3 benches/phase_pwl.py select held held_ conv_ >> $@
 
 $(BUILD)/benches/offset.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
@@ -125,3 +128,9 @@ record-op: benches
 
 record-crossings:
 	benches/crossings.sh
+
+# comparator thresholds at the common-mode row's extremes, vcm -+ 20 mV, 30 samples at ss_cold
+.PHONY: record-cmp-cm
+
+record-cmp-cm:
+	signoff sim -j 4 --out $(BUILD)/record/cmp_cm signoff/hemcyc.toml cmp_thr --corner ss_cold --samples 30 --at vicm=0.58,0.62

@@ -1,5 +1,5 @@
 cmp15 threshold search at 20 MHz
-.param vid=0
+.param vid=0 vicm=0.6
 .csparam half={vdd/2}
 
 * supplies
@@ -12,8 +12,8 @@ rclk clk_source clk 50
 ren vddd cmp_en 100
 
 * input through the OTA's output impedance and load
-vinp inp_source 0 {0.6+vid/2}
-vinm inm_source 0 {0.6-vid/2}
+vinp inp_source 0 {vicm+vid/2}
+vinm inm_source 0 {vicm-vid/2}
 rinp inp_source inp 2k
 rinm inm_source inm 2k
 cinp inp 0 1p

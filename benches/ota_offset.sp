@@ -1,7 +1,7 @@
 hemcyc ota_offset: input offset of amp after a clocked reset, one mismatch sample
 
 * PH1 samples a zero input and PH2 puts C1 in feedback with Cc to vcmi, so the output holds the
-* offset times the noise gain (C1 + Cc + Cx) / C1, about 2.1 with 30 fF at X
+* offset times the noise gain (C1 + Cc + Cx) / C1, about 2.2 with the switch junctions at X
 .param vcmi=0.45
 .include $ROOT/build/benches/offset.inc
 .include $ROOT/benches/levels.inc
@@ -29,7 +29,7 @@ save v(outp) v(outm)
 tran 1n 225n
 let vd = v(outp)-v(outm)
 meas tran held find vd at=224n
-let vos_mv = 1000*held/2.1
+let vos_mv = 1000*held/2.2
 echo "vos_mv = $&vos_mv"
 .endc
 .end

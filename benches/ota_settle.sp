@@ -1,7 +1,9 @@
-hemcyc ota_settle: residue settling in PHC after a clocked reset, largest residue step
+hemcyc ota_settle: residue settling in PHC against a run with PHB and PHC held, largest residue step
 
-* vid = 0.4 V gives Vres = Vref, VR = +Vref, and a PHC residue of Vref, the largest step
-.param vcmi=0.45
+* vid = 0.4 V gives Vres = Vref, VR = +Vref, and PHB and PHC residues of Vref, the largest steps.
+* The conversion's PHB begins at 1325 ns and its PHC at 1375 ns. The held run's PHB lasts from
+* 1325 to 1625 ns and its PHC to 1925 ns, so Cc's stored error is complete in the reference.
+.param vcmi=0.45 held=0 strobe=1
 .include $ROOT/build/benches/settle.inc
 .include $ROOT/benches/levels.inc
 .include $ROOT/tests/cases/pixel_sf.sp
@@ -15,23 +17,62 @@ xpix vinp vinm vcm pixel_sf vid=0.4
 vck ck 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 rck ck clk 50
 
+* strobe=0 keeps the comparator off
+bstrobe cmp_gate 0 v={strobe}*v(cmp_en)
+
 xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
 xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb vcmfb vcmfb vdda 0 amp
 xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
-xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
+xcmp outp outm vrefp vrefm cmp_gate tap2 h l vdda vddd 0 cmp15
 
-* PHC begins at 825 ns and is held for eight clocks; the strobe of its first clock falls at 850 ns
 .option rshunt=1e12
 .control
 set num_threads=1
-save v(outp) v(outm)
-tran 1n 1.225u
+rusage time
+
+* conversion with the strobe
+save v(clk) v(sw0) v(vcm) v(outp) v(outm) v(xp) v(xm)
+tran 1n 1.43u
+wrdata cm.txt v(clk) v(sw0) v(vcm) v(outp) v(outm) v(xp) v(xm)
 let vd = v(outp)-v(outm)
-meas tran early find vd at=849.9n
-meas tran late find vd at=1224n
-let err_mv = 1000*abs(early - late)
-let residue_mv = 1000*late
+meas tran phb_end find vd at=1374n
+meas tran phc_early find vd at=1399.9n
+meas tran phc_late find vd at=1424n
+set phb_end = "$&phb_end"
+set phc_early = "$&phc_early"
+set phc_late = "$&phc_late"
+destroy all
+
+* same conversion without the strobe
+alterparam strobe=0
+reset
+save v(outp) v(outm)
+tran 1n 1.43u
+let vd = v(outp)-v(outm)
+meas tran quiet_late find vd at=1424n
+set quiet_late = "$&quiet_late"
+destroy all
+
+* PHB and PHC held six clocks each
+alterparam strobe=1
+alterparam held=1
+reset
+save v(outp) v(outm)
+tran 1n 1.93u
+let vd = v(outp)-v(outm)
+meas tran phb_held find vd at=1624n
+meas tran phc_held find vd at=1924n
+
+let residue_mv = 1000*phc_held
+let err_mv = 1000*abs($phc_early - phc_held)
+let phb_err_mv = 1000*abs($phb_end - phb_held)
+let kick_mv = 1000*abs($phc_late - $quiet_late)
+let late_err_mv = 1000*abs($phc_late - phc_held)
 echo "residue_mv = $&residue_mv"
 echo "err_mv = $&err_mv"
+echo "phb_err_mv = $&phb_err_mv"
+echo "kick_mv = $&kick_mv"
+echo "late_err_mv = $&late_err_mv"
+rusage time
 .endc
 .end

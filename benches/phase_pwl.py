@@ -2,6 +2,8 @@
 
     phase_pwl.py word                 static bits from the parameters wlo and whi (bits 0-15, 16-31)
     phase_pwl.py pwl PHASE[:N] ...    PWL sources for a sequence of phases, N clocks each
+    phase_pwl.py pwl --prefix P ...   the same on nodes named P followed by the plain name
+    phase_pwl.py select PARAM A B     the plain nodes from nodes A... where PARAM is set, else B...
     phase_pwl.py sv                   the controller's table (rtl/hemcyc_phases.svh)
 
 PH5 and PH6 take VR from a suffix: ph5p, ph5n, ph5z.
@@ -82,7 +84,16 @@ def instant(name, closing):
     return TAP1 if name in FREE or name == "rf" else 0.0
 
 
-def pwl_sources(sequence):
+def control_nodes():
+    return [f"sw{bit}" for bit in range(len(NAMES))] + ["rf", "cmp_en"]
+
+
+def select_sources(param, when_set, when_clear):
+    return [f"b{node} {node} 0 v={{{param}}} > 0.5 ? v({when_set}{node}) : v({when_clear}{node})"
+            for node in control_nodes()]
+
+
+def pwl_sources(sequence, prefix=""):
     clocks = steps(sequence)
     levels = {name: [word(phase) >> bit & 1 for phase, _, _ in clocks] for bit, name in enumerate(NAMES)}
     levels["rf"] = [refresh for _, _, refresh in clocks]
@@ -96,7 +107,8 @@ def pwl_sources(sequence):
             if values[step] != values[step - 1]:
                 start = FIRST_EDGE + (step - 1) * PERIOD + LAG + instant(name, values[step])
                 points += [f"{start:.5g} {{{values[step - 1]}*vdd}}", f"{start + EDGE:.5g} {{{values[step]}*vdd}}"]
-        lines.append(f"v{nodes[name]} {nodes[name]} 0 pwl({' '.join(points)})")
+        node = prefix + nodes[name]
+        lines.append(f"v{node} {node} 0 pwl({' '.join(points)})")
     return lines
 
 
@@ -121,8 +133,12 @@ def sv_table():
 def main(arguments):
     if arguments == ["word"]:
         lines = static_sources()
+    elif arguments[:2] == ["pwl", "--prefix"] and len(arguments) > 3:
+        lines = pwl_sources(arguments[3:], arguments[2])
     elif arguments[:1] == ["pwl"] and len(arguments) > 1:
         lines = pwl_sources(arguments[1:])
+    elif arguments[:1] == ["select"] and len(arguments) == 4:
+        lines = select_sources(*arguments[1:])
     elif arguments == ["sv"]:
         print("\n".join(sv_table()))
         return

@@ -66,8 +66,9 @@ def test_bench_includes_have_make_rules():
     for deck in sorted((ROOT / "benches").glob("*.sp")):
         for include in re.findall(r"^\.include \$ROOT/build/benches/(\S+)", deck.read_text(), re.M):
             assert f"$(BUILD)/benches/{include}:" in makefile, (deck.name, include)
-    settle = re.search(r"benches/settle.inc:.*\n.*\n\tpython3 benches/phase_pwl.py pwl (\S+)", makefile).group(1)
-    assert settle == "idle:16"
+    rule = re.search(r"^\$\(BUILD\)/benches/settle.inc:.*\n((?:\t.*\n)+)", makefile, re.M).group(1)
+    runs = re.findall(r"phase_pwl.py pwl (?:--prefix \S+ )?(\S+)", rule)
+    assert runs and all(first == "idle:16" for first in runs)
 
 
 def sources(sequence):
