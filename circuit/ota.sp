@@ -23,16 +23,16 @@ xmu1 t1 t1 vdda vdda sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 xmu2 t2 t2 vdda vdda sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.7u pd=8.7u
 
 * output p: source follows m1, sink follows m2
-xmop pp t1 vdda vdda sg13_lv_pmos w=8u l=0.3u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
-xmcp outp vcasp pp vdda sg13_lv_pmos w=16u l=0.3u ng=4 as=2.72p ad=2.72p ps=22u pd=22u
-xmnp outp vcasn np vss sg13_lv_nmos w=8u l=0.3u ng=4 as=1.36p ad=1.36p ps=12u pd=12u
-xmsp np d2 vss vss sg13_lv_nmos w=3u l=0.3u ng=2 as=0.68p ad=0.68p ps=6u pd=6u
-xmcmp np vcmfb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmop pp t1 vdda vdda sg13_lv_pmos w=10u l=0.3u ng=2 as=2.1p ad=2.1p ps=15u pd=15u $ 2.5 times xmu1, for the gm that settles PHB and PHC at ss_cold
+xmcp outp vcasp pp vdda sg13_lv_pmos w=20u l=0.3u ng=4 as=3.4p ad=3.4p ps=27u pd=27u $ twice xmop
+xmnp outp vcasn np vss sg13_lv_nmos w=10u l=0.3u ng=4 as=1.7p ad=1.7p ps=15u pd=15u $ same current density as before
+xmsp np d2 vss vss sg13_lv_nmos w=3.75u l=0.3u ng=2 as=0.85p ad=0.85p ps=7.5u pd=7.5u $ 1.875 times xmd2, scaled with xmop
+xmcmp np vcmfb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 as=0.85p ad=0.85p ps=5.9u pd=5.9u $ carries the difference of the two, scaled with them
 
 * output m: source follows m2, sink follows m1
-xmom pm t2 vdda vdda sg13_lv_pmos w=8u l=0.3u ng=2 as=1.7p ad=1.7p ps=12u pd=12u
-xmcm outm vcasp pm vdda sg13_lv_pmos w=16u l=0.3u ng=4 as=2.72p ad=2.72p ps=22u pd=22u
-xmnm outm vcasn nm vss sg13_lv_nmos w=8u l=0.3u ng=4 as=1.36p ad=1.36p ps=12u pd=12u
-xmsm nm d1 vss vss sg13_lv_nmos w=3u l=0.3u ng=2 as=0.68p ad=0.68p ps=6u pd=6u
-xmcmm nm vcmfb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.68p ad=0.68p ps=4.7u pd=4.7u
+xmom pm t2 vdda vdda sg13_lv_pmos w=10u l=0.3u ng=2 as=2.1p ad=2.1p ps=15u pd=15u $ as xmop
+xmcm outm vcasp pm vdda sg13_lv_pmos w=20u l=0.3u ng=4 as=3.4p ad=3.4p ps=27u pd=27u $ as xmcp
+xmnm outm vcasn nm vss sg13_lv_nmos w=10u l=0.3u ng=4 as=1.7p ad=1.7p ps=15u pd=15u $ as xmnp
+xmsm nm d1 vss vss sg13_lv_nmos w=3.75u l=0.3u ng=2 as=0.85p ad=0.85p ps=7.5u pd=7.5u $ as xmsp
+xmcmm nm vcmfb vss vss sg13_lv_nmos w=5u l=0.5u ng=2 as=0.85p ad=0.85p ps=5.9u pd=5.9u $ as xmcmp
 .ends

@@ -7,6 +7,12 @@ parasitics, the logic's sequences, and the CPU time of the longest run. No circu
 in the review. Each fault below was shown by a failing case, and the plan carries its fix. The
 last column says whether the test or run that covers it exists and passes yet.
 
+R11 to R14 come from the waveforms of the first landed column and a clean clone's CI, and R15 to
+R19 from reading the repairs proposed for them. R20 to R27 come from a second reading of the
+repaired plan (driver timing, CMFB refresh and start-up, the precharge of CR1 and CR2), worked
+by hand and with small scratch runs of the latch reset and of the static common-mode balance,
+before the repairs were built.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 9 30 26 18 12
@@ -42,7 +48,7 @@ last column says whether the test or run that covers it exists and passes yet.
        pair. The followers' feedback devices are small and not mirrored, which widens the range
        of vcmi that serves every corner, and vcmi is 0.45 V.
      - operating point of amp at ss_cold and ff_hot; the Ron sweep of the switches (``make record-ron``)
-     - partly done: the column converts at ss_cold and ff_hot, the Ron sweep is recorded, the per-device margin print is not built
+     - open: ``ota_op`` prints every device's Vds - Vdsat; at ss_cold the FVF feedback devices xmba and xmbb sit 167 mV into triode and their replica xrfb in the bias cell 88 mV, and every other device keeps at least 20 mV (make record-op)
    * - R4
      - serious
      - C3 and C4 were never reset, so an input over full scale left charge that entered the next
@@ -100,3 +106,133 @@ last column says whether the test or run that covers it exists and passes yet.
        the project's pm_light row at 55 degrees.
      - ``ota_pm``, figure pm_light_deg
      - met on the schematic, 65 degrees least (PH8 at ff_hot); the case held, PH8 sits 11 degrees under PH9
+   * - R11
+     - serious
+     - The output common mode sat at 1.04 V after six reset clocks, 0.73 V through PHC and 0.657 V
+       after 60 reset clocks, against vcm = 0.6 V. X's common mode swung from 0.28 to 0.76 V and
+       the OTA's gain was about 75 instead of about 510. The codes stayed within 1 LSB, so no row
+       saw it, and ota_pm servoed the common mode onto vcm.
+     - vbcm from a quarter-scale replica of the OTA's output branch, refresh capacitors equal to
+       the sense capacitors, refresh on its own bit that toggles in idle, and a start-up count of
+       16 clocks before busy can rise.
+     - ``cm_balance`` (static gap), ``adc_dc`` and ``ota_settle`` (cm_err_mv, X range), project row
+       cm_error at 20 mV on every corner
+     - cm_balance gap within about 10 mV at tt, ss_cold and ff_hot; cm_error met or missed as the signoff run prints it (@CM@)
+   * - R12
+     - serious
+     - PHC's output fell from 397 to 226 mV within 3 ns as CR1 and CR2 joined it empty, and the loop
+       was 2.88 mV short 25 ns in at tt (7.47 mV at ss_cold).
+     - CR1 and CR2 sample the output already in PH2 and PHB, so they see no switch move at the start
+       of PH3 and PHC.
+     - ``ota_settle`` (settling row, ss_cold)
+     - met on the schematic with R23's lever: 0.159 mV at ss_cold (ota_settle, signoff sim); 0.561 mV with the precharge alone
+   * - R13
+     - serious
+     - One conversion took 951 to 971 s of one thread in the last CI, because 770 of about 940 MOS
+       devices sat in driver and strobe kit cells that a common gate pulse switched at every edge.
+     - The gate pulse and 28 delay cells are gone. Each bit has two inverters and moves only when it
+       changes, and one delay line gives the controller its two taps.
+     - ``make record-cpu``
+     - @CPU@
+   * - R14
+     - moderate
+     - The phase table was typed in the RTL, its testbench, phase_pwl.py, the documentation and two
+       benches, and the RTL copy was compared with none of them.
+     - The table in phase_pwl.py is the one source. It generates the controller's table and every
+       bench word, and unit tests hold the documentation and the testbench to it.
+     - unit tests (test_phase_words.py)
+     - done: the RTL table is generated and tested, sampling and leak take generated words
+   * - R15
+     - serious
+     - A word given in two steps opens both plates of a capacitor at one instant, so an output
+       switch's charge (about 40 mV differential at a 0.4 V residue) can land on C1, CR1 and CR2
+       while their summing plates are still closed.
+     - Three ordered instants: summing plates open at the edge, free plates at tap1, closing
+       switches at tap2.
+     - ``make record-inject`` at ff_hot and ss_cold
+     - @INJ@
+   * - R16
+     - serious
+     - With CR1 and CR2 on PHB, PHB's shortfall reaches the PHC residue through Cc at a weight of
+       about 0.75, and a reference taken from PHC held longer holds the same error.
+     - ota_settle takes its reference from a run with PHB and PHC each held six clocks.
+     - ``ota_settle`` (err_mv and phb_err_mv)
+     - done: PHB's part is 0.30 mV with the precharge alone and 0.048 mV with R23's lever (ss_cold)
+   * - R17
+     - serious
+     - Drivers that move only with their bit would never drop the CMFB refresh while xr stays closed
+       in idle, so the CMFB would get no refresh before the first conversion.
+     - The refresh has its own bit rf, which toggles every clock in idle and in the count and
+       follows the reset phases in a conversion.
+     - ``adc_dc`` (common mode at the end of the count and in the first hold phases)
+     - done: the common mode reaches the end of the count within about 10 mV of its steady value (adc_dc, tt)
+   * - R18
+     - moderate
+     - The comparator's evaluation 25 ns into PHC draws charge from the outputs, estimated at 13 mV
+       of differential dip and 0.37 mV left at 50 ns at ss_cold.
+     - Measured first. The latch inputs are isolated or the strobe moved only if it matters.
+     - ``ota_settle`` (kick_mv: residue 49 ns into PHC with and without the strobe)
+     - refuted: the strobe moves the residue 49 ns into PHC by 0.004 mV at ss_cold, so nothing was changed
+   * - R19
+     - moderate
+     - The latch thresholds follow the input common mode, estimated at 80 mV instead of 100 mV at
+       0.657 V and 130 to 150 mV at 0.55 V (ss_cold).
+     - The common mode is held within 20 mV by the cm_error row.
+     - ``make record-cmp-cm`` (cmp_thr at vcm - 20 mV and vcm + 20 mV)
+     - recorded: at ss_cold with 30 samples the worst |mean| + 3 sigma is 26.4 mV (high) and 31.8 mV (low) at vcm + 20 mV, within the 50 mV of the last decision
+   * - R20
+     - serious
+     - With the order given only by the controller, block benches that step every bit at one instant
+       would open both plates of C2 together (sampling) and of C1 (ota_settle), storing the charge of
+       R15 in the very benches that judge it.
+     - phase_pwl.py gives every bench word in the same three instants, with the taps' delays at tt,
+       and sampling and leak take their words from it.
+     - unit tests (test_phase_words.py); ``record-inject``
+     - done: every bench word comes from phase_pwl.py; a unit test finds no hand-typed switch source
+   * - R21
+     - moderate
+     - About 180 kit-cell devices and 120 clocks at the old cost per device and clock still give
+       about 600 s a conversion, and a 32-clock count adds 1.6 us to every transient bench.
+     - The count is 16 clocks. The CPU time of the new netlist is measured before CI is planned.
+     - ``make record-cpu``; clean-clone CI time
+     - @CPU@
+   * - R22
+     - moderate
+     - The gate voltage that the CM sinks need stood 27 to 38 mV above the old vbcm at five corners,
+       and a replica current mended at tt alone still left -17.6 to +12.1 mV.
+     - The replica of the whole output branch, trimmed to centre the corners.
+     - ``cm_balance`` at every corner; crossings
+     - done: the replica of the output branch; gap printed by cm_balance at every corner
+   * - R23
+     - moderate
+     - PHB with CR1 and CR2 crosses over at 23 MHz at ss_cold (tau 6.9 ns), so it leaves about
+       0.3 mV after 49 ns and about 0.25 mV reaches PHC through Cc.
+     - A speed lever with the precharge, chosen from the measured settling.
+     - ``ota_settle`` at ss_cold
+     - done: output branch at 1.25 times its width and current, PHB crosses over at 29.5 MHz instead of 23.1 MHz at ss_cold (loop gain run), settling met
+   * - R24
+     - moderate
+     - A start held through the count would meet cal_req only if cal_req were still high when the
+       count ended, so a calibration requested in the count would convert the pixel.
+     - cal_req is latched with the held start, and both clear when PH1 begins.
+     - ``ctrl_seq_tb`` (start and cal_req in the count)
+     - done: ctrl_seq_tb starts a calibration inside the count
+   * - R25
+     - minor
+     - With strobe = cmp_en and not tap1 the latch reset came 55 ps before the summing gates crossed
+       at ff_hot.
+     - The strobe ends on tap2. Wire loads on the gate nets, the taps and the strobe.
+     - ``record-inject`` (strobe end against the summing gate)
+     - @INJ@
+   * - R26
+     - moderate
+     - The PH2 and PHB rows change while the RTL is compared with no other copy of the table.
+     - As R14.
+     - unit tests
+     - done, as R14
+   * - R27
+     - minor
+     - An unreset P register would leave the word unknown until the first tap2 edge.
+     - P resets with W, and the testbench drives the taps.
+     - ``ctrl_seq_tb`` (unknown outputs after reset)
+     - done: ctrl_seq_tb checks for unknown outputs after reset; the flow script is not built yet

@@ -36,10 +36,18 @@ tt, 27 mV at ss_cold and 38 mV at ff_hot (a static sweep of the OTA and bias in 
 and the column ran with its common mode about 57 mV high. vbcm now comes from a quarter-scale
 replica of one half of the OTA at rest, whose output closes onto the gate of its own CM sink.
 With that sink at exactly a quarter of the OTA's, the needed gate voltage still stood 7, 12 and
-2 mV above vbcm at tt, ss_cold and ff_hot. The sink is now 10 % narrower, which centres the
-difference: +0.5 mV at tt, +6.0 at ss_cold, -5.3 at ff_hot, +5.5 at ss, 1.14 V and 85 C, and
--3.9 at ff, 1.14 V and 0 C (the same sweep). A replica at half scale tracked worse (10 to 21 mV),
+2 mV above vbcm at tt, ss_cold and ff_hot, and a replica at half scale tracked worse (10 to 21 mV),
 because its devices differ more from the OTA's in finger count.
+
+**Common mode of the clocked column below the static balance.** With the replica trimmed to the
+static balance (gap +0.5 mV at tt), the clocked column held its common mode 12.6 mV under vcm in
+the hold phases and 9.7 mV under it at the end of the count (adc_dc, tt), and with the output
+branch at 1.25 times its width the shift was 11.5 to 15.3 mV down over the three corners (adc_dc
+at vid = 0, run folder). The cause was not isolated. The replica's sink is now a quarter of the
+OTA's widened 16 %, which puts the static gap at +13.6, +20.1 and +8.1 mV (cm_balance at tt,
+ss_cold and ff_hot) and the clocked common mode within 2.0, 10.8 and 7.2 mV of vcm at the strobe
+and at the end of every hold phase (adc_dc at vid = 0, run folder). The latch's own kick after
+the strobe reaches 14.7 to 23.7 mV (cm_peak_mv) and is gone by the end of the phase.
 
 **Slow convergence after power-up.** The refresh capacitors were half the sense capacitors and were
 recharged only during the common gate pulse, so the output common mode moved about 30 mV a clock
@@ -59,38 +67,57 @@ holds with both plates open, so the summing-plate charge stays frozen from the m
 opened. The same residue is now 402.96 mV (ota_settle, tt), and the hold leakage of CR1 falls from
 0.144 to 0.026 LSB (a run-folder variant of the leak bench at ff_hot).
 
-**Input sampling error over 0.5 LSB.** The charge on C2 after PH2 is 0.93 LSB from the input in
-the worst case (previous residue -0.4 V, input +0.4 V) at tt and 1.27 LSB at ss_cold (sampling).
-The error is the pixel line's settling, not the switch resistance. C1 and C2 together kick the
-line by about 0.15 V per side at the start of PH1, and Rsf (10 kOhm) with Ccol (1 pF), C1, C2 and
-about 70 fF of switch junctions gives a time constant of about 17 ns, so the two clocks of
-tracking leave about 0.3 % of the kick. Attempts: the first cut (0.94 LSB at tt); parking C1 on
-vcm in the last PHC, which halves the kick (0.67 LSB at tt, run-folder variant of the bench).
-The row stays open.
+**Input sampling error over 0.5 LSB.** The charge on C2 after PH2 was 0.93 LSB from the input in
+the worst case (previous residue -0.4 V, input +0.4 V) at tt and 1.27 LSB at ss_cold (sampling,
+first drivers). It was put down to the pixel line's settling: C1 and C2 kick the line by about
+0.15 V per side at the start of PH1, and Rsf with Ccol, C1, C2 and the switch junctions gives a
+time constant of about 17 ns. Attempts: the first cut (0.94 LSB at tt); parking C1 on vcm in the
+last PHC, which halves the kick (0.67 LSB at tt, run-folder variant of the bench). With the
+drivers that move one bit at a time, C2's summing plate opening 0.41 ns before its free plate
+(lead_ns in the bench), and the bench on the generated word, the same case gives 0.27 LSB at tt,
+0.33 at ss_cold and 0.36 at ff_hot (sampling, signoff sim), so the row is met. The share of the
+old figure that came from the switch edges rather than the line was not isolated.
 
 ## Residue settling
 
-PHC is the slowest loop (feedback factor about 0.43 with C1, CR1, CR2, about 170 fF of switch
-junctions, the CMFB and the comparator on each output). Its loop crosses over at 27 MHz with
-87 degrees (ota_pm, tt), a time constant of about 5.9 ns, and the residue is 2.9 mV from its final
-value 25 ns into PHC (ota_settle, tt) against 0.2 mV. Reaching 0.2 mV needs about 7.6 time
-constants in the 23 ns left after the gate pulse, so a crossover near 53 MHz, about twice the
-present transconductance for the same load. Attempts, each a run of the PHC network's loop gain
-in a run folder: the first cut (27.0 MHz, 114 uA for amp and bias); output switches at half width,
-which cuts about 85 fF of junctions from each output (29.7 MHz, +10 %); the signal path of the OTA
-at 1.5 times its width and current (34.2 MHz, 149 uA for amp and bias alone, which would leave no
-room under the 150 uA supply limit, and PH8's margin falls to 58 degrees). The row stays open
-until the load or the transconductance per current changes.
+The first column's PHC began with CR1 and CR2 joining the output empty, so the output fell from
+397 to 226 mV within 3 ns and was still 2.9 mV short 25 ns in at tt and 7.47 mV at ss_cold
+(ota_settle in its first form). Three attempts on that network are kept here: the first cut
+(27.0 MHz crossover in PHC, tt), output switches at half width (29.7 MHz) and the OTA's signal
+path at 1.5 times its current (34.2 MHz, at the supply limit), each a run of the PHC network's
+loop gain in a run folder.
+
+CR1 and CR2 now sample the output already in PHB (and in PH2 before PH3), so PHC starts near its
+final value, and ota_settle takes its reference from a run with PHB and PHC each held six clocks,
+so that PHB's shortfall, which Cc carries into PHC, counts in the figure. Attempts on this design,
+each at ss_cold on the schematic:
+
+| Attempt | PHB crossover | err_mv at 25 ns | PHB's part | Run |
+|---|---|---|---|---|
+| precharge of CR1 and CR2 alone | 23.1 MHz | 0.561 mV | 0.302 mV | ota_settle, signoff sim |
+| output branch at 1.25 times its width (mirror ratios 2.5 and 1.875) | 29.5 MHz | 0.159 mV | 0.048 mV | ota_settle, signoff sim in a run folder |
+
+The loop-gain figures come from the PHB network of ota_pm in a run folder. PHB's heavier load
+(about 3.4 pF over its feedback factor) made it the slower of the two phases, so the
+transconductance went up where it costs least: the output mirrors carry a quarter more current
+(about 10 uA at tt) while the input stage stays as it was. PH8's margin falls from 65.5 to 58.6
+degrees at ff_hot (same loop-gain run). The comparator's strobe 25 ns into PHC moves the residue at
+49 ns by 0.004 mV (ota_settle, ss_cold), so the latch inputs need no isolation.
 
 ## Simulation time
 
-One whole-column conversion (adc_dc at tt, 4.95 us with 12 clocks of reset first) takes
-951 to 971 s of one thread (the three adc_dc runs at tt), against the plan's 2 minutes. The
-switch drivers hold about 120 kit cells, and the gate pulse switches every one of them and every
-switch at each clock edge, so ngspice steps finely at 40 edges a microsecond through about 700 PSP
-devices at reltol 1e-4. A looser tolerance (1e-3) ran 2.3 times faster in a run-folder test of the
-reset phases; it is used only for the long start-up run of ota_pm, where a current average is
-measured.
+The first column's drivers held about 120 kit cells behind a common gate pulse that switched every
+driver and every switch at each clock edge. One conversion took 951 to 971 s of one thread in the
+last CI, and 2022 s in `make record-cpu` at that design on this machine (2026-12-22). The drivers
+now move a switch only when its bit changes, with two inverters a bit and one delay line of two
+cells, and the strobe has no delay chain. The same target gives 691 s at tt with the first OTA,
+and 616 to 625 s at tt, ss_cold and ff_hot with the present one (adc_dc at vid = 0, signoff sim in
+a run folder), for 16 clocks of start-up count and 84 of conversion. That is about three times
+faster, still five times the plan's two minutes. The analog core alone (about 200 PSP devices at
+reltol 1e-4 and a 1 ns maximum step through 5.1 us) now sets the time, so a further step needs a
+smaller netlist or a looser tolerance that is first shown to move the residues by under 0.05 LSB.
+A looser tolerance (1e-3) is used only for the long start-up run of ota_pm, where a current
+average is measured.
 
 ## Benches
 
@@ -124,11 +151,13 @@ order that Verilator chose.
 
 ## OTA offset
 
-ota_offset gives a sigma of 6.9 mV over 30 samples at tt in the signoff run of a clean clone. A
+ota_offset gave a sigma of 6.9 mV over 30 samples at tt in the signoff run of a clean clone. A
 run of the same deck in the working tree gave 0.15 mV, from bench includes in build/ that had not
 been remade after the offset sequence was shortened, so only figures from a clean build are used.
-The measurement has not yet been checked against a known offset (an offset source in series with
-one input).
+The measurement is now checked against a known offset: tests/test_ota_offset.py puts +4 mV and
+-4 mV in series with the amp's xp input and reads back -4.21 and +4.21 mV at tt (105 % of the
+shift, on the network with the new drivers). That showed a noise gain of 2.21 where the deck
+divided by 2.1, and the deck now divides by 2.2.
 
 ## Back-to-back conversions
 
