@@ -109,8 +109,8 @@ record-inject: benches
 	mkdir -p $(BUILD)/record
 	printf 'include = "signoff/hemcyc.toml"\n\n[[bench]]\nname = "inject"\ndeck = "benches/inject.sp"\nminutes = 60\n' \
 		> $(BUILD)/record/inject.toml
-	signoff sim $(BUILD)/record/inject.toml inject --corner ff_hot
-	signoff sim $(BUILD)/record/inject.toml inject --corner ss_cold
+	signoff sim $(BUILD)/record/inject.toml inject --corner ff_hot --out $(BUILD)/signoff/inject.ff_hot
+	signoff sim $(BUILD)/record/inject.toml inject --corner ss_cold --out $(BUILD)/signoff/inject.ss_cold
 
 # CPU time of one whole-column conversion (adc_dc at tt, vid = 0), from ngspice's rusage
 .PHONY: record-cpu

@@ -42,23 +42,6 @@ save v(clk) v(xhigh.outp) v(xhigh.outm) v(xlow.outp) v(xlow.outm)
 tran 1n 1380n
 rusage time
 
-* residue and held differential voltage of each capacitor, before and after the edge
-foreach case high low
-  let residue = v(x{$case}.outp) - v(x{$case}.outm)
-  meas tran residue_{$case} find residue at=$&tbefore
-  let residue_{$case}_mv = 1000*residue_{$case}
-  echo "residue_{$case}_mv = $&residue_{$case}_mv"
-  foreach cap c1 r1 r2
-    let held = v(x{$case}.xsw.{$cap}_sum_p) - v(x{$case}.xsw.{$cap}_free_p) - v(x{$case}.xsw.{$cap}_sum_m) + v(x{$case}.xsw.{$cap}_free_m)
-    meas tran before find held at=$&tbefore
-    meas tran after find held at=$&tafter
-    let shift_mv = 1000*(after - before)
-    let charge_fc = 300e-15*(after - before)*1e15
-    echo "shift_{$cap}_{$case}_mv = $&shift_mv"
-    echo "charge_{$cap}_{$case}_fc = $&charge_fc"
-  end
-end
-
 * order at the edge: the summing gate of C1 past 0.8 V, the strobe's end, the free gate of C1
 meas tran t_clk when v(clk)=half rise=1 td=$&tbefore
 meas tran t_summing when v(xhigh.xsw.gn_a1c)=0.8 fall=1 td=$&tbefore
@@ -72,5 +55,30 @@ echo "summing_off_ns = $&summing_ns"
 echo "strobe_end_ns = $&strobe_ns"
 echo "free_off_ns = $&free_ns"
 echo "strobe_margin_ns = $&strobe_margin_ns"
+let topening = t_free - 20p
+
+* Held differential voltage of each capacitor before the edge, just before its free plate opens and
+* after the edge. The first step is charge on the floating summing plate. The second comes from the
+* free plate, which floats from then on, and leaves the summing plate's charge as it was.
+foreach case high low
+  let residue = v(x{$case}.outp) - v(x{$case}.outm)
+  meas tran residue_out find residue at=$&tbefore
+  let value = 1000*residue_out
+  echo "residue_{$case}_mv = $&value"
+  foreach cap c1 r1 r2
+    let held = v(x{$case}.xsw.{$cap}_sum_p) - v(x{$case}.xsw.{$cap}_free_p) - v(x{$case}.xsw.{$cap}_sum_m) + v(x{$case}.xsw.{$cap}_free_m)
+    meas tran before find held at=$&tbefore
+    meas tran opening find held at=$&topening
+    meas tran after find held at=$&tafter
+    let value = 1000*(after - before)
+    echo "shift_{$cap}_{$case}_mv = $&value"
+    let value = 300*(after - before)
+    echo "charge_{$cap}_{$case}_fc = $&value"
+    let value = 1000*(opening - before)
+    echo "stored_{$cap}_{$case}_mv = $&value"
+    let value = 300*(opening - before)
+    echo "stored_charge_{$cap}_{$case}_fc = $&value"
+  end
+end
 .endc
 .end
