@@ -147,7 +147,7 @@ xq2z_m r2_free_m vcm gn_q2z gp_q2z vdda vss tg_plate
 xshort outp outm gn_xr gp_xr vdda vss tg_output
 
 * delay line
-xtap1 tap1 clk vddd vss sg13g2_dlygate4sd3_1 $ one sd3 cell keeps tap1 0.3 ns behind clk at ff_hot
+xtap1 tap1 clk vddd vss sg13g2_dlygate4sd3_1 $ 0.38 ns at ff_hot, so the free plates open at least 0.3 ns after the summing plates
 xtap2 tap2 tap1 vddd vss sg13g2_dlygate4sd3_1
 
 * summing-plate drivers, inv_1 for two 3u gates

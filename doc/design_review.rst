@@ -117,7 +117,7 @@ before the repairs were built.
        16 clocks before busy can rise.
      - ``cm_balance`` (static gap), ``adc_dc`` and ``ota_settle`` (cm_err_mv, X range), project row
        cm_error at 20 mV on every corner
-     - cm_balance gap within about 10 mV at tt, ss_cold and ff_hot; cm_error met or missed as the signoff run prints it (@CM@)
+     - met on the schematic: 10.9 mV worst at ss_cold, 1.9 mV at tt (adc_dc, CI of e2ca98f); X stays within 0.418 to 0.455 V
    * - R12
      - serious
      - PHC's output fell from 397 to 226 mV within 3 ns as CR1 and CR2 joined it empty, and the loop
@@ -133,7 +133,7 @@ before the repairs were built.
      - The gate pulse and 28 delay cells are gone. Each bit has two inverters and moves only when it
        changes, and one delay line gives the controller its two taps.
      - ``make record-cpu``
-     - @CPU@
+     - 2022 s before, 616 to 625 s after at tt, ss_cold and ff_hot (adc_dc, run folder); still over the 2 minutes, see the design notes
    * - R14
      - moderate
      - The phase table was typed in the RTL, its testbench, phase_pwl.py, the documentation and two
@@ -150,7 +150,7 @@ before the repairs were built.
      - Three ordered instants: summing plates open at the edge, free plates at tap1, closing
        switches at tap2.
      - ``make record-inject`` at ff_hot and ss_cold
-     - @INJ@
+     - refuted at ff_hot: the edge stores 0.23 fC on C1 and 0.31 fC on CR1 and CR2 (0.76 and 1.04 mV), proportional to the residue; the ss_cold run was not recorded
    * - R16
      - serious
      - With CR1 and CR2 on PHB, PHB's shortfall reaches the PHC residue through Cc at a weight of
@@ -195,7 +195,7 @@ before the repairs were built.
        about 600 s a conversion, and a 32-clock count adds 1.6 us to every transient bench.
      - The count is 16 clocks. The CPU time of the new netlist is measured before CI is planned.
      - ``make record-cpu``; clean-clone CI time
-     - @CPU@
+     - count at 16 clocks; CI of e2ca98f took 29.5 min wall and 166 CPU-minutes on 8 cores
    * - R22
      - moderate
      - The gate voltage that the CM sinks need stood 27 to 38 mV above the old vbcm at five corners,
@@ -223,7 +223,7 @@ before the repairs were built.
        at ff_hot.
      - The strobe ends on tap2. Wire loads on the gate nets, the taps and the strobe.
      - ``record-inject`` (strobe end against the summing gate)
-     - @INJ@
+     - done: the strobe ends 0.14 ns after the summing plates open at ff_hot (inject)
    * - R26
      - moderate
      - The PH2 and PHB rows change while the RTL is compared with no other copy of the table.

@@ -26,24 +26,33 @@ gives two decisions per cycle, and the controller combines them as B1 + (B0 >> 1
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation (no block is drawn yet) of
-the run named beside it. Rows that are not met yet, and parts not built, are listed in
-signoff/pending with their reasons.
+Every figure below comes from a transistor-level schematic simulation (no block is drawn yet). The
+run is named beside each: "CI" is `signoff run` in the clean-clone .ci/run of commit e2ca98f, and
+"run folder" is `signoff sim` of the same design. Rows that are not met yet, and parts not built,
+are listed in signoff/pending with their reasons.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Codes for -0.32, 0, +0.32 V, offset register at zero | 102, 511, 920 at tt, ss_cold and ff_hot (ideal 102, 511, 921) | within 3 LSB | adc_dc, signoff run, schematic |
-| DC error, worst of nine conversions | 1 LSB | 3 LSB | adc_dc at tt, ss_cold, ff_hot, signoff run, schematic |
-| Analog supply current | 114.2 uA at tt (89.7 at ss_cold, 143.5 at ff_hot) | 150 uA at tt | adc_dc, signoff run, schematic |
-| Phase margin, PH3 and PH9, differential and common mode | 78.7 deg least at tt, 76.2 deg at ff_hot | 55 deg | ac part of ota_pm at tt, ss_cold, ff_hot, signoff sim, schematic |
-| Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 67.3 deg least at tt (PH8), 65.5 deg at ff_hot | 55 deg, project row | ac part of ota_pm, signoff sim, schematic |
-| Bias start-up, current 2 us after a supply ramp against 10 us after | 100.0 % at tt, ss_cold and ff_hot | 90 to 110 % | ota_pm, signoff sim (tt, ss_cold) and signoff run (ff_hot), schematic |
-| Residue settling 25 ns into PHC | 7.47 mV at ss_cold (2.92 mV at tt) | 0.2 mV (open) | ota_settle, signoff run, schematic |
-| Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 19.9 mV high, 23.6 mV low at ss_cold (worst corner) | 60 mV | cmp_thr at tt, ss_cold, ff_hot, signoff run, schematic |
-| OTA offset, sigma of 30 samples (printed) | 6.9 mV at tt | none | ota_offset, signoff run of a clean clone, schematic |
-| Input sampling error on C2, worst previous residue | 0.93 LSB at tt, 1.34 LSB at ss_cold | 0.5 LSB (open), project row | sampling, signoff run, schematic |
-| Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | adc_b2b at tt, make record-b2b, schematic |
-| CPU time of one whole-column conversion | 951 to 971 s of one thread | 2 min budget (over) | adc_dc at tt |
+| Figure | Value | Limit | Corner | Run |
+|---|---|---|---|---|
+| Codes for -0.32, 0, +0.32 V, offset register at zero, after the 16-clock start-up count | 102, 511, 920 at tt and ss_cold, 102, 511, 921 at ff_hot (ideal 102, 511, 921) | within 3 LSB | tt, ss_cold, ff_hot | adc_dc, CI |
+| DC error, worst of nine conversions | 1 LSB | 3 LSB | tt (+0.32 V) | adc_dc, CI |
+| Analog supply current | 133.7 uA | 150 uA | tt | adc_dc, CI |
+| Output common mode against vcm, at the strobe and at the end of every hold phase | 10.9 mV worst (1.9 at tt, 7.3 at ff_hot) | 20 mV, project row | ss_cold | adc_dc, CI |
+| Latch kick on the output common mode after the strobe (cm_peak_mv, printed) | 13.1 to 23.7 mV | none | tt, ss_cold, ff_hot | adc_dc, CI |
+| X common mode over the second halves of the hold phases (vcmi 0.45 V) | 0.418 to 0.455 V | none | tt, ss_cold, ff_hot | adc_dc, CI |
+| Static gap of the CM sinks' gate against vbcm | +13.6, +20.1, +8.1 mV | none | tt, ss_cold, ff_hot | cm_balance, run folder |
+| Residue settling 25 ns into PHC, against PHB and PHC held six clocks | 0.155 mV (PHB's part 0.045 mV) | 0.2 mV | ss_cold | ota_settle, CI |
+| Strobe's effect on the residue 49 ns into PHC | 0.004 mV | none | ss_cold | ota_settle, CI |
+| Phase margin, PH3 and PH9, differential and common mode | 71.7 deg least | 55 deg | ff_hot | ota_pm, CI |
+| Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 58.5 deg least (PH8) | 55 deg, project row | ff_hot | ota_pm, CI |
+| Bias start-up, current 2 us after a supply ramp against 10 us after | 100 % | 90 to 110 % | tt, ss_cold, ff_hot | ota_pm, CI |
+| Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 15.9 mV high, 21.0 mV low | 60 mV | ss_cold (worst) | cmp_thr, CI |
+| Same at the common-mode row's extremes (vcm +/- 20 mV) | 26.4 mV high, 31.8 mV low | 60 mV | ss_cold | cmp_thr, make record-cmp-cm |
+| OTA offset, sigma of 30 samples (printed) | 6.7 mV | none | tt | ota_offset, CI |
+| Input sampling error on C2, worst previous residue | 0.36 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | sampling, CI |
+| Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 (0.76 and 1.04 mV); strobe ends 0.14 ns after the summing plates open | none | ff_hot | inject, make record-inject |
+| Least Vds - Vdsat in amp and bias (plan: 0.1 V) | -167 mV (xmba, xmbb) | open, see pending | ss_cold | ota_op, make record-op |
+| CPU time of one whole-column conversion | 2022 s before the driver change, 616 to 625 s after (920 to 1000 s in CI, with every core busy) | 2 min aim (over) | tt (and ss_cold, ff_hot after) | make record-cpu; adc_dc, run folder and CI |
+| Clean-clone CI | 29.5 min wall, 166 CPU-minutes, rc 0, SIGNOFF OPEN | 30 min aim | | .ci/run |
 
 ## Ports
 
@@ -54,7 +63,7 @@ signoff/pending with their reasons.
 | vinp, vinm | input | vcm +/- vid/2, vid from -0.4 to 0.4 V |
 | vcm, vcmi, vrefp, vrefm | input | 0.6, 0.45, 0.8, 0.4 V |
 | ibias | input | 5 uA into the bias mirror |
-| clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz |
+| clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz; after rst_n rises the column counts 16 clocks before busy can rise, and a start (with cal_req) that comes during the count is held until it ends |
 | code[9:0], valid, busy | output | vddd logic; code is offset binary, valid for one clock after the last PHC |
 
 The switch network, its control word and the phase table are in doc/switches.md. The review of the

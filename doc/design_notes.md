@@ -119,6 +119,30 @@ smaller netlist or a looser tolerance that is first shown to move the residues b
 A looser tolerance (1e-3) is used only for the long start-up run of ota_pm, where a current
 average is measured.
 
+## Crossings and operating margins
+
+Each block's shortest bench ran once, nominal sample, at the crossings of the specification's
+ranges (`make record-crossings` on commit e2ca98f, benches/crossings.toml): ss at 1.14 V and
+85 C (ss_hot), ff at 1.14 V and 0 C (ff_cold_low), ss MOS with bcs passives at 1.14 V and 0 C
+(ss_bcs), and ff MOS with wcs passives at 1.26 V and 85 C (ff_wcs).
+
+| Figure | ss_hot | ff_cold_low | ss_bcs | ff_wcs |
+|---|---|---|---|---|
+| ota_offset vos_mv | 0.0005 | 0.0000 | -0.0001 | 0.0000 |
+| ron summing, input, output (Ohm) | 1148, 1304, 652 | 698, 519, 259 | 1299, 2838, 1419 | 467, 290, 145 |
+| leak_lsb | 0.012 | 0.007 | 0.001 | 0.027 |
+| cmp_thr err_hi_mv, err_lo_mv | -3.7, 3.7 | -1.0, 1.0 | -4.1, 4.1 | -1.4, 1.0 |
+| ota_op op_ocm_v | 0.601 | 0.601 | 0.601 | 0.601 |
+| ota_op op_margin_mv | -170.8 | -77.8 | -167.4 | -101.9 |
+
+Every bench ran and every block worked at every crossing. The one figure out of its target is the
+operating margin, which is also short at ss_cold: the FVF feedback devices xmba and xmbb sit
+167 mV into triode there (ota_op, `make record-op`), their replica xrfb in the bias cell 88 mV,
+and at ff_wcs the replica's NMOS cascode xrcn, whose drain is the low vbcm node, 102 mV. Every
+other device keeps at least 20 mV at ss_cold (xmop and xmom are the next lowest). The FVF feedback
+device is small on purpose, for the FVF loop's bandwidth, and carries a large overdrive, so its
+window is reworked before amp is drawn; the item stays in the pending list.
+
 ## Benches
 
 **Operating point of a static network.** In a hold phase X is closed only through capacitors, so
@@ -162,7 +186,7 @@ divided by 2.1, and the deck now divides by 2.2.
 ## Back-to-back conversions
 
 An over-range input of +0.41 V followed at once by 0 V gives 513 for the second conversion,
-2 LSB from the ideal 511 (adc_b2b at tt, make record-b2b, 2026-12-22), within the 3 LSB of R4.
+2 LSB from the ideal 511 (adc_b2b at tt, make record-b2b, 2026-12-22, with the first drivers and OTA), within the 3 LSB of R4. It has not been rerun on the present column.
 
 ## Comparator
 
@@ -173,3 +197,9 @@ of the latch devices. The latch is now a StrongARM type with the two weighted pa
 **Hold latch loading the decision.** A NOR2 hold latch driven directly from the latch outputs
 loaded them by the stored bit, and the decision flipped on every strobe for inputs from 90 to
 120 mV. Each latch output now drives an inverter, which drives the hold latch.
+
+**Thresholds against the input common mode.** The weighted pairs set Vref/4 only where the
+outputs sit at the references' common mode, so the thresholds move with the OTA's common mode.
+At the cm_error row's extremes, vcm - 20 mV and vcm + 20 mV, 30 samples at ss_cold give a worst
+|mean| + 3 sigma of 26.4 mV on the high threshold and 31.8 mV on the low one, both at vcm + 20 mV
+(`make record-cmp-cm`), within the 40 mV target and the 50 mV that the last decision tolerates.
