@@ -150,7 +150,7 @@ before the repairs were built.
      - Three ordered instants: summing plates open at the edge, free plates at tap1, closing
        switches at tap2.
      - ``make record-inject`` at ff_hot and ss_cold
-     - refuted at ff_hot: the edge stores 0.23 fC on C1 and 0.31 fC on CR1 and CR2 (0.76 and 1.04 mV), proportional to the residue; the ss_cold run was not recorded
+     - refuted: the edge stores 0.23 fC on C1 and 0.31 fC on CR1 and CR2 at ff_hot (0.78 and 1.03 mV), 0.077 and 0.18 fC at ss_cold, proportional to the residue (make record-inject, commit 92d0f7d)
    * - R16
      - serious
      - With CR1 and CR2 on PHB, PHB's shortfall reaches the PHC residue through Cc at a weight of
@@ -223,7 +223,7 @@ before the repairs were built.
        at ff_hot.
      - The strobe ends on tap2. Wire loads on the gate nets, the taps and the strobe.
      - ``record-inject`` (strobe end against the summing gate)
-     - done: the strobe ends 0.14 ns after the summing plates open at ff_hot (inject)
+     - done: the strobe ends 0.14 ns after the summing gates cross at ff_hot and 0.40 ns at ss_cold (inject, whose PWL word steps the summing plates about 0.2 ns later than the controller does)
    * - R26
      - moderate
      - The PH2 and PHB rows change while the RTL is compared with no other copy of the table.

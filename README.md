@@ -18,8 +18,8 @@ gives two decisions per cycle, and the controller combines them as B1 + (B0 >> 1
            Ccol  ===      |  xp/xm               ^ outp/outm          |
                           v                      |                    v
  vcm vcmi vrefp vrefm -> [ amp ] class-AB OTA with FVF bias + SC CMFB   [ cmp15 ] two latches -> h, l
- ibias (5 uA) -------> [ bias ] mirror and cascode levels                         |
-                          ^ sw[31:0], cmp_en                                        v
+ ibias (5 uA) -------> [ bias ] mirror, cascode levels, vbcm replica                |
+                          ^ sw[31:0], rf, cmp_en   | tap1, tap2 (delay line)        v
  clk, rst_n, start,    hemcyc_ctrl (SystemVerilog, in ngspice through d_cosim and Verilator)
  cal_req ------------> phase sequencer | combination | offset register -> code[9:0], valid, busy
 ```
@@ -49,9 +49,10 @@ are listed in signoff/pending with their reasons.
 | Same at the common-mode row's extremes (vcm +/- 20 mV) | 26.4 mV high, 31.8 mV low | 60 mV | ss_cold | cmp_thr, make record-cmp-cm |
 | OTA offset, sigma of 30 samples (printed) | 6.7 mV | none | tt | ota_offset, CI |
 | Input sampling error on C2, worst previous residue | 0.36 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | sampling, CI |
-| Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 (0.76 and 1.04 mV); strobe ends 0.14 ns after the summing plates open | none | ff_hot | inject, make record-inject |
+| Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 at ff_hot (0.077 and 0.18 fC at ss_cold); strobe ends 0.14 ns after the summing gates cross at ff_hot | none | ff_hot, ss_cold | inject, make record-inject on 92d0f7d |
 | Least Vds - Vdsat in amp and bias (plan: 0.1 V) | -167 mV (xmba, xmbb) | open, see pending | ss_cold | ota_op, make record-op |
 | CPU time of one whole-column conversion | 2022 s before the driver change, 616 to 625 s after (920 to 1000 s in CI, with every core busy) | 2 min aim (over) | tt (and ss_cold, ff_hot after) | make record-cpu; adc_dc, run folder and CI |
+| Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | tt | adc_b2b, make record-b2b on 92d0f7d |
 | Clean-clone CI | 29.5 min wall, 166 CPU-minutes, rc 0, SIGNOFF OPEN | 30 min aim | | .ci/run |
 
 ## Ports

@@ -119,6 +119,13 @@ smaller netlist or a looser tolerance that is first shown to move the residues b
 A looser tolerance (1e-3) is used only for the long start-up run of ota_pm, where a current
 average is measured.
 
+Where the time goes now, per conversion clock at tt (a 28-clock timing run): about 434 accepted
+time points, 227 of them in the 1.6 ns after the rising edge and about 130 in the 1.5 ns after the
+falling edge, where only the delay line moves; about 3.1 Newton iterations a point with a quarter
+of the points rejected; about 3.6 ms an iteration for some 280 PSP devices. A delay line of
+inverters with capacitive loads took about 88 points a clock against 130 in a run-folder test, so
+at most about 10 % more is there.
+
 ## Crossings and operating margins
 
 Each block's shortest bench ran once, nominal sample, at the crossings of the specification's
@@ -144,6 +151,20 @@ device is small on purpose, for the FVF loop's bandwidth, and carries a large ov
 window is reworked before amp is drawn; the item stays in the pending list.
 
 ## Benches
+
+**Reset test without an edge.** The controller's asynchronous reset never fired in Icarus at time
+zero, because rst_n started low and made no edge. The testbench starts rst_n unknown and pulls it
+low at 0.1 ns.
+
+**Injection measured on the wrong plate.** The first inject bench took the voltage across each
+capacitor times 300 fF, which counted the injection onto the floating free plate after it opened
+as stored charge. The bench now prints the charge stored while the summing plate is open and
+before the free plate opens, which alone enters the residue.
+
+**ngspice names built from variables.** `$&name_{$case}` does not expand in an ngspice control
+script, and a unit slip made the charge 1000 times too large. Both were caught on a stub deck
+before the real runs.
+
 
 **Operating point of a static network.** In a hold phase X is closed only through capacitors, so
 with X held by a plain source the open-loop OTA goes to a rail at the operating point. ota_pm
@@ -186,7 +207,7 @@ divided by 2.1, and the deck now divides by 2.2.
 ## Back-to-back conversions
 
 An over-range input of +0.41 V followed at once by 0 V gives 513 for the second conversion,
-2 LSB from the ideal 511 (adc_b2b at tt, make record-b2b, 2026-12-22, with the first drivers and OTA), within the 3 LSB of R4. It has not been rerun on the present column.
+2 LSB from the ideal 511 (adc_b2b at tt, make record-b2b), within the 3 LSB of R4, both with the first drivers and OTA and on commit 92d0f7d.
 
 ## Comparator
 
