@@ -47,7 +47,7 @@ cosim-smoke: $(BUILD)/hemcyc_cosim.so
 		exit $$status
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches
+	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches $(BUILD)/layout
 
 # bench includes made from the phase table
 BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \
@@ -87,8 +87,19 @@ $(BUILD)/benches/inject.inc: benches/phase_pwl.py Makefile
 unit:
 	python3 -m pytest -q tests
 
+# amp's layout, from IHP's PCells; the PNG in doc/ is a copy of the one drawn here
+.PHONY: layout layout-png
+
+layout: $(BUILD)/layout/amp.gds
+
+$(BUILD)/layout/amp.gds: layout/amp.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/amp.py
+
+layout-png: $(BUILD)/layout/amp.gds
+	cp $(BUILD)/layout/amp.png doc/amp_layout.png
+
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-test: cosim benches unit rtl-test cosim-smoke
+test: cosim benches layout unit rtl-test cosim-smoke
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; done; exit $$status
 

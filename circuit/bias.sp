@@ -12,7 +12,7 @@ xip1 vcasn ipn vdda vdda sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.7u pd=8
 xmn1 vcasn vcasn vss vss sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
 * pmos cascode bias
-xmp1 vcasp vcasp vdda vdda sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.7u pd=1.7u
+xmp1 vcasp vcasp vdda vdda sg13_lv_pmos w=0.5u l=1.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u $ long, so vcasp leaves xmop its vdsat at ff_hot
 xmn3 vcasp ibias vss vss sg13_lv_nmos w=1u l=0.5u as=0.68p ad=0.68p ps=4.7u pd=4.7u
 
 * cmfb reference, a quarter-scale half of the ota at rest with its input at vcmi
@@ -20,7 +20,7 @@ xmn3 vcasp ibias vss vss sg13_lv_nmos w=1u l=0.5u as=0.68p ad=0.68p ps=4.7u pd=4
 * balances the output branch and follows the ota's currents over the corners
 xrfol rnc vcmi rna rna sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.7u pd=2.7u $ quarter of xmfa
 xrsnk rnc ibias vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.7u pd=1.7u $ quarter of xmsa
-xrfb rna rnc vdda vdda sg13_lv_pmos w=0.3u l=0.6u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ quarter of xmba in w/l, since 0.15u is the narrowest device
+xrfb rna rnc vdda vdda sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.3u pd=1.3u $ quarter of xmba
 xrin rd vcmi rna rna sg13_lv_pmos w=2u l=0.25u as=0.68p ad=0.68p ps=4.7u pd=4.7u $ quarter of xm1
 xrd rd rd vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.7u pd=1.7u $ quarter of xmd1
 xrt rt rd vss vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.7u pd=1.7u $ quarter of xmt1

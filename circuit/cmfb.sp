@@ -23,7 +23,4 @@ xn6 vcm rsb rtm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7
 xp6 vcm rs rtm vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xn7 vbcm rsb rbp vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 xn8 vbcm rsb rbm vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
-
-* estimated wire loads
-cw_cmfb vcmfb vss 3f
 .ends

@@ -20,6 +20,26 @@ every corner.
 feedback device's gm over the gate capacitance at its gate, so the same W/L at a shorter length
 (0.6/0.3 um) raised the margin to 64 degrees at 115 MHz (open-loop scratch runs, tt, 1 pF a side).
 
+**FVF feedback device in triode at ss_cold and tt.** The 0.6/0.3 um feedback devices xmba and
+xmbb sat 167 mV into triode at ss_cold and 66 mV at tt (ota_op, commit 40da237). Their source-drain
+voltage is vdda - Vx - Vsg(xmfa), and the follower's is Vsg(xmba) less that, so with vcmi fixed
+the two margins trade against each other over the corners: the supply and the PMOS threshold
+move Vsd(xmba) by about 0.25 V between ss_cold and ff_hot, more than the window of a small-overdrive
+feedback device holds. Three attempts, each an ota_op run at ss_cold, tt and ff_hot on the working
+tree of commit 40da237 with the change named:
+- xmba and xmbb 8/0.2 um (replica xrfb 2/0.2 um): xmba +28.6 mV at ss_cold, but xmfa 130 mV into
+  triode at ff_hot, and the lighter networks' phase margin fell to 52.8 degrees at ss_cold (ota_pm).
+- 1.2, 2 and 3 um at 0.3 um: xmba -92, -51 and -25 mV at ss_cold, xmfa +62, -6 and -49 mV at
+  ff_hot. The sum stays negative, so no width holds both ends.
+- 1.2/0.3 um, taken (replica xrfb 0.3/0.3 um, and xmp1 at 1.5 um length so that vcasp leaves xmop
+  its saturation voltage at ff_hot): xmba -92 mV at ss_cold, +5 mV at tt, +104 mV at ff_hot, xmfa
+  +62 mV at ff_hot. The FVF no longer starves the input pair at ss_cold, so the settling error
+  there fell from 0.155 to 0.058 mV (ota_settle, same tree); the lighter networks' margin at
+  ff_hot went from 58.5 to 56.7 degrees (ota_pm).
+The plan's 0.1 V on every device at ss_cold needs either a common mode at X that tracks
+vdda - Vsg(xmfa), or a level shift in the FVF loop. Both change the architecture, so the item
+stays open with the taken sizes.
+
 **Floating bias line.** The first bias cell had an nb port that nothing drove, so the FVF sinks
 took about 1 uA instead of 5 uA. The input current's own diode now feeds the sinks directly (the
 amp's nb port is the bias cell's ibias node).
@@ -149,6 +169,53 @@ and at ff_wcs the replica's NMOS cascode xrcn, whose drain is the low vbcm node,
 other device keeps at least 20 mV at ss_cold (xmop and xmom are the next lowest). The FVF feedback
 device is small on purpose, for the FVF loop's bandwidth, and carries a large overdrive, so its
 window is reworked before amp is drawn; the item stays in the pending list.
+
+## Layout of amp
+
+**Dummy gate vias without Metal2 (DRC M2.c1, 12 markers).** The dummies' gate pads kept the
+Via1 of a live gate with no Metal2 over it. A dummy now ties its gate, source and drain in Metal1
+and has no via.
+
+**nBuLay notches at the taps (DRC NBL.b, 6 markers).** The kit generates nBuLay about 1 um inside
+every well wider than 3 um, and an ntap1's own nBuLay crossed that edge and left notches under
+1.5 um. Each well is now one rectangle that reaches 1.3 um past every tap. The wells of the input
+row moved to 2.38 um apart to keep NW.b1 (1.8 um between wells on different nets).
+
+**Feedback device width (LVS).** xmba and xmbb were drawn at the 0.6 um of the earlier schematic
+while the schematic moved to 1.2 um, and LVS refused the sizes. Their width and finger count are
+one pair of constants at the top of the layout script.
+
+**nbb shorted to d2 (LVS).** When d2's track moved above nbb's under the input row, xmd2's drain
+stub at x = 2.03 um met xm2's nbb stub at 1.98 um. nbb's track stays above np, d1, d2 and t1, and
+the script says so where the tracks are ordered.
+
+**Metal2 spacing at the follower sinks (DRC M2.b).** xm1's d1 stubs at +-9.6 um ran past the stubs of
+xmsa and xmsb at +-9.23 um once d1's track sat below theirs. d1 and na stay above nca and ncb.
+
+**Short drain stubs (DRC M2.d).** With the channel under the input row 3.6 um below it, the drain
+stubs fell under Metal2's least area. The channel sits 4.0 um below the row.
+
+**Phase margin lost to the extracted wiring.** The first drawing ran the mirror and FVF nets in
+Metal3 tracks across the whole block and gave them 12 to 21 fF each (na 12.0, nbb 15.4, nca 12.9,
+ncb 14.2, d1 19.6, d2 20.7, t1 15.2, np 16.1 fF), against an estimate of a few fF. On that
+extraction the margin in PH8 fell from 56.7 to 42.6 degrees at ff_hot and PH9 to 57.8 degrees
+(ota_pm at ff_hot). Lumped capacitors on the schematic's nodes put most of the loss on the FVF nodes
+(7.6 degrees) and d1, d2 (5.4 degrees). The nets now cross between channels on risers beside their
+own devices, and the channel under the input row sits closer to it: na 11.0, nbb 7.8, nca 8.8,
+ncb 9.6, d1 9.9, d2 8.3, t1 and t2 5.7, np 7.8, nm 9.4 fF. Two antiparallel cap_cmim between the
+outputs (xcc1, xcc2) set the light networks' bandwidth, and their side trades the margin against
+the settling at ss_cold (ota_pm at ff_hot and ota_settle at ss_cold on the extracted amp, scratch
+trees of the working copy):
+
+| Side (um) | PH8 margin at ff_hot (deg) | Settling at ss_cold (mV) |
+|---|---|---|
+| 6.0 | 59.0 | 0.091 |
+| 7.0 | 61.4 | 0.116 |
+| 8.0 | 63.8 | 0.154 |
+| 8.9 | 65.9 | 0.203 |
+
+7 um (about 75 fF) is drawn. The outputs carry 27.6 fF of wiring each with the routing to these
+capacitors.
 
 ## Benches
 
