@@ -134,7 +134,7 @@ record-cpu: cosim benches
 .PHONY: record-op record-crossings
 
 record-op: benches
-	signoff sim signoff/hemcyc.toml ota_op --corner ss_cold
+	signoff sim signoff/hemcyc.toml ota_op --corner ss_cold --schematic
 	grep -h "margin" build/signoff/hemcyc.sim.ota_op/spec/ota_op/ss_cold/run.log
 
 record-crossings:

@@ -32,8 +32,11 @@ tree of commit 40da237 with the change named:
 - 1.2, 2 and 3 um at 0.3 um: xmba -92, -51 and -25 mV at ss_cold, xmfa +62, -6 and -49 mV at
   ff_hot. The sum stays negative, so no width holds both ends.
 - 1.2/0.3 um, taken (replica xrfb 0.3/0.3 um, and xmp1 at 1.5 um length so that vcasp leaves xmop
-  its saturation voltage at ff_hot): xmba -92 mV at ss_cold, +5 mV at tt, +104 mV at ff_hot, xmfa
-  +62 mV at ff_hot. The FVF no longer starves the input pair at ss_cold, so the settling error
+  its saturation voltage at ff_hot): xmba -90.4 mV at ss_cold, +8.7 mV at tt, +109.9 mV at ff_hot,
+  xmfa +53.8 mV at ff_hot (`make record-op` and ota_op at tt and ff_hot, schematic of commit
+  0494901). The least device at ff_hot is now the replica's cascode xrcn (-91.1 mV), whose drain is
+  the low vbcm node, as it was at ff_wcs before; the replica's feedback device xrfb is -36.7 mV at
+  ss_cold. The FVF no longer starves the input pair at ss_cold, so the settling error
   there fell from 0.155 to 0.058 mV (ota_settle, same tree); the lighter networks' margin at
   ff_hot went from 58.5 to 56.7 degrees (ota_pm).
 The plan's 0.1 V on every device at ss_cold needs either a common mode at X that tracks
