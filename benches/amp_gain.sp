@@ -10,7 +10,7 @@ rdda vdda0 vdda 0.5
 iref vdda ibias 5u
 xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
 
-* amp in a hold phase: the refresh switches open, outputs loaded as in PH3
+* amp in a hold phase with the refresh switches open, 700 fF on each output
 vrs rs 0 0
 vrsb rsb 0 {vdd}
 xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo cmfbi vdda 0 amp

@@ -13,6 +13,16 @@ repaired plan (driver timing, CMFB refresh and start-up, the precharge of CR1 an
 by hand and with small scratch runs of the latch reset and of the static common-mode balance,
 before the repairs were built.
 
+R28 comes from a reading of the OTA's change when amp was drawn (feedback devices of the FVF at
+1.2/0.3 um, the extracted amp in every bench, two antiparallel load capacitors between the
+outputs). It was worked with scratch runs of ota_settle and ota_pm at ss_cold, ss_hot, ff_hot and
+ff_cold_low on the first extraction with 8.9 um capacitors added, and of ota_op and cm_balance on
+the schematic at those corners and tt; adc_dc was not run. Those runs showed no other fault: the
+least phase margin was 59.7 degrees (PH8, ff_cold_low), settling 0.156 mV at ss_cold (ss_hot and
+ff_hot lower), bias start-up 100 %, the strobe's kick under 0.02 mV, and the static common-mode gap
+up by about 3 mV from the wider feedback devices (22.8 mV at ss_cold). The drawn amp has the
+revised wiring and 7 um capacitors, whose margin and settling are in the design notes.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 9 30 26 18 12
@@ -236,3 +246,10 @@ before the repairs were built.
      - P resets with W, and the testbench drives the taps.
      - ``ctrl_seq_tb`` (unknown outputs after reset)
      - done: ctrl_seq_tb checks for unknown outputs after reset; the flow script is not built yet
+   * - R28
+     - minor
+     - The open headroom item named only xmba and xmbb at ss_cold, while at ff_hot the least device
+       is the replica's cascode xrcn (-91.1 mV) and the replica's xrfb is -36.7 mV at ss_cold.
+     - The item names the replica's devices, with figures from a fresh ota_op run.
+     - ``make record-op`` and ota_op at tt and ff_hot (schematic)
+     - done: the item stays open with xmba -90.4 mV at ss_cold and xrcn -91.1 mV at ff_hot

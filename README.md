@@ -26,34 +26,45 @@ gives two decisions per cycle, and the controller combines them as B1 + (B0 >> 1
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation (no block is drawn yet). The
-run is named beside each: "CI" is `signoff run` in the clean-clone .ci/run of commit e2ca98f, and
-"run folder" is `signoff sim` of the same design. Rows that are not met yet, and parts not built,
-are listed in signoff/pending with their reasons.
+amp (the OTA with its CMFB) is drawn and extracted (capacitance only), and every bench of the
+column simulates that extraction; bias, swnet and cmp15 are schematics with estimated wire loads.
+The Source column says which: "extracted amp" means the run holds the extracted amp with the other
+blocks as schematics, "schematic" means no extracted block took part. The run is named beside
+each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit de4960d, "run folder" is
+`signoff sim` of the design named. Rows that are not met yet, and parts not built, are listed in
+signoff/pending with their reasons.
 
-| Figure | Value | Limit | Corner | Run |
-|---|---|---|---|---|
-| Codes for -0.32, 0, +0.32 V, offset register at zero, after the 16-clock start-up count | 102, 511, 920 at tt and ss_cold, 102, 511, 921 at ff_hot (ideal 102, 511, 921) | within 3 LSB | tt, ss_cold, ff_hot | adc_dc, CI |
-| DC error, worst of nine conversions | 1 LSB | 3 LSB | tt (+0.32 V) | adc_dc, CI |
-| Analog supply current | 133.7 uA | 150 uA | tt | adc_dc, CI |
-| Output common mode against vcm, at the strobe and at the end of every hold phase | 10.9 mV worst (1.9 at tt, 7.3 at ff_hot) | 20 mV, project row | ss_cold | adc_dc, CI |
-| Latch kick on the output common mode after the strobe (cm_peak_mv, printed) | 13.1 to 23.7 mV | none | tt, ss_cold, ff_hot | adc_dc, CI |
-| X common mode over the second halves of the hold phases (vcmi 0.45 V) | 0.418 to 0.455 V | none | tt, ss_cold, ff_hot | adc_dc, CI |
-| Static gap of the CM sinks' gate against vbcm | +13.6, +20.1, +8.1 mV | none | tt, ss_cold, ff_hot | cm_balance, run folder |
-| Residue settling 25 ns into PHC, against PHB and PHC held six clocks | 0.155 mV (PHB's part 0.045 mV) | 0.2 mV | ss_cold | ota_settle, CI |
-| Strobe's effect on the residue 49 ns into PHC | 0.004 mV | none | ss_cold | ota_settle, CI |
-| Phase margin, PH3 and PH9, differential and common mode | 71.7 deg least | 55 deg | ff_hot | ota_pm, CI |
-| Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 58.5 deg least (PH8) | 55 deg, project row | ff_hot | ota_pm, CI |
-| Bias start-up, current 2 us after a supply ramp against 10 us after | 100 % | 90 to 110 % | tt, ss_cold, ff_hot | ota_pm, CI |
-| Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 15.9 mV high, 21.0 mV low | 60 mV | ss_cold (worst) | cmp_thr, CI |
-| Same at the common-mode row's extremes (vcm +/- 20 mV) | 26.4 mV high, 31.8 mV low | 60 mV | ss_cold | cmp_thr, make record-cmp-cm |
-| OTA offset, sigma of 30 samples (printed) | 6.7 mV | none | tt | ota_offset, CI |
-| Input sampling error on C2, worst previous residue | 0.36 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | sampling, CI |
-| Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 at ff_hot (0.077 and 0.18 fC at ss_cold); strobe ends 0.14 ns after the summing gates cross at ff_hot | none | ff_hot, ss_cold | inject, make record-inject on 92d0f7d |
-| Least Vds - Vdsat in amp and bias (plan: 0.1 V) | -167 mV (xmba, xmbb) | open, see pending | ss_cold | ota_op, make record-op |
-| CPU time of one whole-column conversion | 2022 s before the driver change, 616 to 625 s after (920 to 1000 s in CI, with every core busy) | 2 min aim (over) | tt (and ss_cold, ff_hot after) | make record-cpu; adc_dc, run folder and CI |
-| Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | tt | adc_b2b, make record-b2b on 92d0f7d |
-| Clean-clone CI | 29.5 min wall, 166 CPU-minutes, rc 0, SIGNOFF OPEN | 30 min aim | | .ci/run |
+| Figure | Value | Limit | Corner | Source | Run |
+|---|---|---|---|---|---|
+| Codes for -0.32, 0, +0.32 V, offset register at zero, after the 16-clock start-up count | 102, 511, 920 at tt and ss_cold, 102, 511, 921 at ff_hot (ideal 102, 511, 921) | within 3 LSB | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
+| DC error, worst of nine conversions | 1 LSB | 3 LSB | tt (+0.32 V) | extracted amp | adc_dc, CI |
+| Analog supply current | 145.7 uA | 150 uA | tt | extracted amp | adc_dc, CI |
+| Output common mode against vcm, at the strobe and at the end of every hold phase | 14.1 mV worst (4.3 at tt, 5.0 at ff_hot) | 20 mV, project row | ss_cold | extracted amp | adc_dc, CI |
+| Latch kick on the output common mode after the strobe (cm_peak_mv, printed) | 14.0 to 21.1 mV | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
+| X common mode over the second halves of the hold phases (vcmi 0.45 V) | 0.417 to 0.457 V | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
+| Residue settling 25 ns into PHC, against PHB and PHC held six clocks | 0.116 mV (PHB's part 0.042 mV) | 0.2 mV | ss_cold | extracted amp | ota_settle, CI |
+| Phase margin, PH3 and PH9, differential and common mode | 68.2 deg least (PH9) | 55 deg | ff_hot | extracted amp | ota_pm, CI |
+| Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 61.0 deg least (PH8) | 55 deg, project row | ss_cold | extracted amp | ota_pm, CI |
+| Bias start-up, current 2 us after a supply ramp against 10 us after | 100 % | 90 to 110 % | tt, ss_cold, ff_hot | extracted amp | ota_pm, CI |
+| Open-loop gain of amp alone, least of 0 and +-0.4 V differential output | 52.3 dB | 46 dB (amp's own row) | ff_hot | extracted amp | amp_gain, CI |
+| amp's layout: DRC, LVS, area | no violation, 42 devices and 15 ports match, 2463 um2, 199.5 fF of wiring | zero errors, match | | layout | signoff/amp.toml, CI |
+| OTA offset, sigma of 30 samples (printed) | 3.9 mV | none | tt | extracted amp | ota_offset, CI |
+| Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 15.9 mV high, 21.0 mV low | 60 mV | ss_cold (worst) | schematic | cmp_thr, CI |
+| Same at the common-mode row's extremes (vcm +/- 20 mV) | 26.4 mV high, 31.8 mV low | 60 mV | ss_cold | schematic | cmp_thr, make record-cmp-cm on e2ca98f |
+| Input sampling error on C2, worst previous residue | 0.36 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | schematic | sampling, CI |
+| Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 at ff_hot (0.077 and 0.18 fC at ss_cold); strobe ends 0.14 ns after the summing gates cross at ff_hot | none | ff_hot, ss_cold | schematic | inject, make record-inject on 92d0f7d |
+| Least Vds - Vdsat in amp and bias (plan: 0.1 V) | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn, bias replica) at ff_hot | open, see pending | ss_cold, ff_hot | schematic | ota_op, make record-op on 0494901 |
+| CPU time of one whole-column conversion | 656 to 824 s in CI with every core busy (2022 s before the driver change) | 2 min aim (over) | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
+| Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | tt | schematic | adc_b2b, make record-b2b on 92d0f7d |
+| Planted faults: C2's p-side input switch on vinm; xmfa gated from xp in the layout | caught by sampling_error (every corner) and by LVS | caught | | | CI |
+| Clean-clone CI | 26.8 min wall, 181 CPU-minutes, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (11 of 19) | 30 min aim | | | .ci/run |
+
+The layout of amp (layout/amp.py, `make layout`) puts the input pair and its flipped voltage
+followers in a common centroid of wells A | B B | A with dummies, interdigitates the mirrors, and
+routes the two outputs as mirror images about the centre line. doc/amp_layout.png is the image that
+the script draws (`make layout-png` copies it).
+
+![amp layout](doc/amp_layout.png)
 
 ## Ports
 
@@ -76,7 +87,7 @@ On a fresh machine of this kind (it carries ngspice 45 with d_cosim, Verilator, 
 IHP SG13G2 PDK under $PDK_ROOT and signoff), the main job builds the controller and converts
 -0.32, 0 and +0.32 V at tt, printing each code:
 
-    make cosim benches && signoff sim -j 3 signoff/hemcyc.toml adc_dc --corner tt --at vid=-0.32,0,0.32
+    make cosim benches layout && signoff sim -j 3 signoff/hemcyc.toml adc_dc --corner tt --at vid=-0.32,0,0.32
 
 The tests (unit tests of the measurement scripts, the controller's Icarus testbench, the d_cosim
 smoke test, and `signoff run` whole on every configuration in signoff/):

@@ -38,7 +38,9 @@ tree of commit 40da237 with the change named:
   the low vbcm node, as it was at ff_wcs before; the replica's feedback device xrfb is -36.7 mV at
   ss_cold. The FVF no longer starves the input pair at ss_cold, so the settling error
   there fell from 0.155 to 0.058 mV (ota_settle, same tree); the lighter networks' margin at
-  ff_hot went from 58.5 to 56.7 degrees (ota_pm).
+  ff_hot went from 58.5 to 56.7 degrees (ota_pm). With the follower's current no longer cut by a
+  feedback device in triode, the analog supply current at tt rose from 133.7 to 145.7 uA, against
+  the specification's 150 uA (adc_dc, CI of commit de4960d with the extracted amp).
 The plan's 0.1 V on every device at ss_cold needs either a common mode at X that tracks
 vdda - Vsg(xmfa), or a level shift in the FVF loop. Both change the architecture, so the item
 stays open with the taken sizes.
