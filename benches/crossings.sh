@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 config=${1:-benches/crossings.toml}
 corners="ss_hot ff_cold_low ss_bcs ff_wcs"
-benches="ota_offset ron leak cmp_thr ota_op"
+benches="ota_offset ron leak cmp_thr"
 out=build/signoff/crossings
 log=build/signoff/crossings.log
 figures="ota_offset.vos_mv ron.ron_summing_ohm ron.ron_input_ohm ron.ron_output_ohm ron.ron_reference_ohm
@@ -13,18 +13,21 @@ ron.ron_vcm_ohm ron.ron_short_ohm leak.leak_lsb cmp_thr.err_hi_mv cmp_thr.err_lo
 ota_op.op_margin_mv ota_op.device"
 
 # bench includes
-make -s benches || exit 1
+make -s benches layout || exit 1
 
-# one nominal run of each bench at each corner, one at a time
+# one nominal run of each bench at each corner, one at a time; ota_op names amp's devices, so it
+# runs on the schematic
 mkdir -p build/signoff
 signoff sim "$config" $benches --corner "${corners// /,}" --samples 0 -j 1 --out "$out" 2>&1 | tee "$log"
 status=$?
+signoff sim "$config" ota_op --corner "${corners// /,}" --schematic -j 1 --out "${out}_op" 2>&1 | tee -a "$log"
+[ $? -eq 0 ] || status=1
 
 # table
 {
     cat "$log"
     for corner in $corners; do
-        device=$(sed -n 's/^op_margin_device: //p' "$out/spec/ota_op/$corner/run.log" 2>/dev/null)
+        device=$(sed -n 's/^op_margin_device: //p' "${out}_op/spec/ota_op/$corner/run.log" 2>/dev/null)
         [ -n "$device" ] && echo "ota_op $corner: device=$device"
     done
 } | awk -v corners="$corners" -v figures="$figures" '

@@ -175,6 +175,15 @@ other device keeps at least 20 mV at ss_cold (xmop and xmom are the next lowest)
 device is small on purpose, for the FVF loop's bandwidth, and carries a large overdrive, so its
 window is reworked before amp is drawn; the item stays in the pending list.
 
+With amp drawn (`make record-crossings` and ota_pm, ota_settle at ss_hot and ff_cold_low through
+benches/crossings.toml, on commit c24cf97 with the extracted amp; ota_op on the schematic):
+ota_offset's nominal offset is 0.04 to 0.07 mV, switch resistances, leakage and comparator
+thresholds are as above, and the least operating margin is xmba at -87.2 mV (ss_hot), -3.0 mV
+(ff_cold_low), -90.4 mV (ss_bcs) and xrcn at -91.1 mV (ff_wcs). Settling is 0.107 mV at ss_hot and
+0.006 mV at ff_cold_low, the phase margin 69.1 degrees least in PH3 and PH9 and 60.9 degrees in the
+lighter networks (ff_cold_low), bias start-up 100 % at both, and ota_settle's printed common-mode
+error 17.4 mV at ss_hot.
+
 ## Layout of amp
 
 **Dummy gate vias without Metal2 (DRC M2.c1, 12 markers).** The dummies' gate pads kept the
