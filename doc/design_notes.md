@@ -25,8 +25,8 @@ xmbb sat 167 mV into triode at ss_cold and 66 mV at tt (ota_op, commit 40da237).
 voltage is vdda - Vx - Vsg(xmfa), and the follower's is Vsg(xmba) less that, so with vcmi fixed
 the two margins trade against each other over the corners: the supply and the PMOS threshold
 move Vsd(xmba) by about 0.25 V between ss_cold and ff_hot, more than the window of a small-overdrive
-feedback device holds. Three attempts, each an ota_op run at ss_cold, tt and ff_hot on the working
-tree of commit 40da237 with the change named:
+feedback device holds. Three attempts, each an ota_op run on the schematic at ss_cold, tt and
+ff_hot on the working tree of commit 40da237 with the change named:
 - xmba and xmbb 8/0.2 um (replica xrfb 2/0.2 um): xmba +28.6 mV at ss_cold, but xmfa 130 mV into
   triode at ff_hot, and the lighter networks' phase margin fell to 52.8 degrees at ss_cold (ota_pm).
 - 1.2, 2 and 3 um at 0.3 um: xmba -92, -51 and -25 mV at ss_cold, xmfa +62, -6 and -49 mV at
