@@ -100,6 +100,7 @@ layout-png: $(BUILD)/layout/amp.gds
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
 test: cosim benches layout unit rtl-test cosim-smoke
+	@echo "open items, from signoff/pending:"; cat signoff/pending
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; done; exit $$status
 
