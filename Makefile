@@ -6,9 +6,11 @@ CTRL_SRC  := $(ROOT)/rtl/hemcyc_ctrl.sv
 COSIM_SRC := $(ROOT)/rtl/hemcyc_cosim.sv $(CTRL_SRC)
 PHASE_INC := $(ROOT)/rtl/hemcyc_phases.svh
 
-.PHONY: all cosim rtl-test cosim-smoke clean
+MODEL_SRC := $(ROOT)/model/hemcyc_model.sv $(ROOT)/benches/model_bench.sv
 
-all: cosim
+.PHONY: all cosim model rtl-test cosim-smoke clean
+
+all: cosim model
 
 cosim: $(BUILD)/hemcyc_cosim.so
 
@@ -25,6 +27,16 @@ $(BUILD)/hemcyc_cosim.so: $(COSIM_SRC) $(PHASE_INC)
 		$(BUILD)/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,7,0 dout,13,0 dsw,31,0 " \
 		|| { echo "d_cosim port order differs from rtl/hemcyc_ctrl.sp"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# the real-number model around the controller, compiled once for the model's command benches
+model: $(BUILD)/model/model_bench
+
+$(BUILD)/model/model_bench: $(CTRL_SRC) $(PHASE_INC) $(MODEL_SRC)
+	rm -rf $(BUILD)/model
+	mkdir -p $(BUILD)/model
+	verilator --binary --timing --timescale 1ns/1ps -j 2 --top-module model_bench -I$(ROOT)/rtl \
+		--Mdir $(BUILD)/model -o model_bench $(CTRL_SRC) $(MODEL_SRC) > $(BUILD)/model/verilator.log 2>&1 \
+		|| { cat $(BUILD)/model/verilator.log; exit 1; }
 
 # the controller's word table is generated from the phase table and committed
 $(PHASE_INC): benches/phase_pwl.py
@@ -47,11 +59,13 @@ cosim-smoke: $(BUILD)/hemcyc_cosim.so
 		exit $$status
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches $(BUILD)/layout
+	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/model $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches \
+		$(BUILD)/layout
 
 # bench includes made from the phase table
 BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \
-	$(BUILD)/benches/sampling.inc $(BUILD)/benches/leak.inc $(BUILD)/benches/inject.inc
+	$(BUILD)/benches/sampling.inc $(BUILD)/benches/leak.inc $(BUILD)/benches/inject.inc \
+	$(BUILD)/benches/char.inc
 
 .PHONY: benches unit test
 
@@ -84,6 +98,11 @@ $(BUILD)/benches/inject.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py pwl idle:16 ph1 ph2 ph3 ph4 ph5z ph6z ph7 ph8 ph9 pha phb phc ph4:2 > $@
 
+# the model's characterisation: residues at zero input through one cycle with VR = 0
+$(BUILD)/benches/char.inc: benches/phase_pwl.py Makefile
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py pwl idle:2 ph1 ph2 ph3 ph4 ph5z ph6z ph7 ph8 ph9 pha phb phc > $@
+
 unit:
 	python3 -m pytest -q tests
 
@@ -99,7 +118,7 @@ layout-png: $(BUILD)/layout/amp.gds
 	cp $(BUILD)/layout/amp.png doc/amp_layout.png
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-test: cosim benches layout unit rtl-test cosim-smoke
+test: cosim model benches layout unit rtl-test cosim-smoke
 	@echo "open items, from signoff/pending:"; cat signoff/pending
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; done; exit $$status

@@ -32,16 +32,17 @@ set num_threads=1
 save v(h) v(l)
 
 * one step is two strobes at the same input, read just before the next rising edge
-* a bracket end that never moved means no flip was seen on that side
+* a bracket end that never moved means no flip was seen on that side. The bracket reaches Vref,
+* so a threshold past the redundancy's Vref/4 of error is still found and reaches the model.
 foreach side 1 2
   if $side = 1
     set node = h
     set low = 0
-    set high = 0.2
+    set high = 0.4
     set nominal = 0.1
   else
     set node = l
-    set low = -0.2
+    set low = -0.4
     set high = 0
     set nominal = -0.1
   end

@@ -64,8 +64,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - C3 and C4 were never reset, so an input over full scale left charge that entered the next
        conversion as about 60 LSB.
      - C3 and C4 are emptied in every PH4.
-     - recorded transistor run of +0.41 V then 0 V back to back, within 3 LSB (``make record-b2b``)
-     - done: second code 513 for 511 at tt
+     - recorded transistor run of +0.41 V then 0 V back to back, within 3 LSB (``make record-b2b``);
+       the same case in the model (tests/test_model.py)
+     - done: second code 513 for 511 at tt on transistors; the model passes at +0.41 and -0.41 V
    * - R5
      - serious
      - Benches that froze one phase left X and the CMFB node floating, so the operating point was
@@ -88,8 +89,10 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - With Cu = 200 fF the kT/C events alone give 0.52 LSB rms at 85 C.
      - Cu = 300 fF. The noise estimate sums every kT/C event plus the OTA's .noise in each
        sampling network.
-     - model bench (not built)
-     - open
+     - ``model``: the noise estimate by contribution
+     - estimate 0.77 LSB rms at tt (OTA's .noise in the hold networks 0.73 LSB, kT/C of the summing
+       nodes 0.24, of the emptied plates 0.12, of the input sample 0.10), so the stretch row is
+       missed; see the design notes
    * - R8
      - moderate
      - The whole-column runs that the rows imply exceed the CI time at 5 minutes a run.
@@ -103,8 +106,12 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        Vref/8 (50 mV) of threshold error.
      - Comparator target 40 mV (mean magnitude plus 3 sigma) at every corner. The model's DNL uses
        the characterised thresholds.
-     - ``cmp_thr``; model bench (not built)
-     - comparator at 24 mV worst (ss_cold); the model is open
+     - ``cmp_thr``; ``model`` with the characterised thresholds; tests/test_model.py with both
+       thresholds 49 and 55 mV off
+     - comparator at 24 mV worst (ss_cold). The model does not bear out the Vref/8: an error of the
+       last decision's threshold moves every transition alike, and 49 and 55 mV off in either
+       direction give DNL under 0.1 LSB with no missing code, so both cases pass (design notes,
+       real-number model)
    * - R10
      - serious
      - The OTA is compensated by its load, so the fastest loop is where the feedback factor over

@@ -19,10 +19,6 @@ module hemcyc_ctrl #(
 
   localparam logic [3:0] LAST_CYCLE = 4'd8;
 
-  typedef enum logic [3:0] {
-    IDLE, PH1, PH2, PH3, PH4, PH5, PH6, PH7, PH8, PH9, PHA, PHB, PHC
-  } phase_t;
-
   `include "hemcyc_phases.svh"
 
   // vr_p and vr_z select +VR and 0, otherwise -VR
@@ -42,28 +38,42 @@ module hemcyc_ctrl #(
   logic [9:0]  b1_next, b0_next;
   logic        decide, last, vr_p, vr_z;
 
-  // start-up count, and a start that came during it
+  // start-up count, and requests waiting for it or for a calibration
   logic [4:0]  count;
   logic        ready, start_held, cal_held, request, request_cal;
+  logic        free, begin_cal, begin_conversion, cal_more, cal_done;
 
   // W at the clock edge, P at tap2
   logic [31:0] word_next, word, word_late;
   logic        refresh, refresh_late, enable;
 
-  // offset in quarter LSBs, held at zero because the start-up calibration is not built
-  logic signed [9:0] offset;
-  assign offset = '0;
+  // calibration: conversions done, sum of their raw codes, offset in quarter LSBs
+  localparam logic [3:0] LAST_CAL = 4'd15;
+  localparam logic signed [14:0] ZERO_SUM = 15'sd8180;
+  logic [3:0]         conversions;
+  logic [13:0]        sum, sum_next;
+  logic signed [14:0] excess;
+  logic signed [12:0] average;
+  logic signed [9:0]  offset, offset_next;
 
   assign ready = count == 5'(STARTUP);
   assign request = start || start_held;
-  assign request_cal = (start && cal_req) || cal_held;
+  assign request_cal = cal_req || cal_held;
+
+  // cal_req is ignored and start is held while a calibration runs. A conversion begins only from
+  // idle or from the last PHC of the one before, and a pending calibration goes before a start.
+  assign free = (phase == IDLE && ready) || last;
+  assign cal_more = last && calibrating && conversions != LAST_CAL;
+  assign cal_done = last && calibrating && conversions == LAST_CAL;
+  assign begin_cal = free && !calibrating && request_cal;
+  assign begin_conversion = free && !cal_more && !begin_cal && request;
 
   // sequencer
   always_comb begin
     phase_next = phase;
     cycle_next = cycle;
     case (phase)
-      IDLE: if (ready && request) phase_next = PH1;
+      IDLE: if (begin_cal || begin_conversion) phase_next = PH1;
       PH1:  phase_next = PH2;
       PH2:  phase_next = PH3;
       PH3:  begin phase_next = PH4; cycle_next = '0; end
@@ -79,7 +89,7 @@ module hemcyc_ctrl #(
         if (cycle != LAST_CYCLE) begin
           phase_next = PH4;
           cycle_next = cycle + 4'd1;
-        end else if (start) begin
+        end else if (begin_cal || cal_more || begin_conversion) begin
           phase_next = PH1;
         end else begin
           phase_next = IDLE;
@@ -90,7 +100,7 @@ module hemcyc_ctrl #(
 
   assign decide = (phase == PH3) || (phase == PHC);
   assign last = (phase == PHC) && (cycle == LAST_CYCLE);
-  assign calibrating_next = (phase_next == PH1) ? request_cal : calibrating;
+  assign calibrating_next = (phase_next == PH1) ? begin_cal || cal_more : calibrating && phase_next != IDLE;
   assign word_next = switch_word(phase_next, vr_p, vr_z, calibrating_next);
 
   // decisions, first one ends up as msb
@@ -100,12 +110,20 @@ module hemcyc_ctrl #(
   assign vr_z = b0_word[0];
 
   // combination and offset, rounded to whole LSBs with halves upward. The last decision reaches
-  // code straight from h and l, which the comparator has held for 25 ns by then.
+  // code and the calibration sum straight from h and l, which the comparator has held for 25 ns by then.
   logic [9:0]         raw;
   logic signed [11:0] offset_lsb, corrected;
   assign raw = b1_next + (b0_next >> 1);
   assign offset_lsb = (12'(offset) + 12'sd2) >>> 2;
   assign corrected = $signed({2'b00, raw}) - offset_lsb;
+
+  // Mean offset of 16 codes in quarter LSBs, (sum - 16 * 511.25) / 4 with halves upward, saturated.
+  // A zero input lies 0.75 LSB into code 511, so the codes of an offset-free column average 511.25
+  // once noise spreads them over a code, and 511 only without noise.
+  assign sum_next = sum + 14'(raw);
+  assign excess = $signed({1'b0, sum_next}) - ZERO_SUM + 15'sd2;
+  assign average = 13'(excess >>> 2);
+  assign offset_next = (average > 13'sd511) ? 10'sd511 : (average < -13'sd512) ? -10'sd512 : 10'(average);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -117,6 +135,9 @@ module hemcyc_ctrl #(
       count       <= '0;
       start_held  <= 1'b0;
       cal_held    <= 1'b0;
+      conversions <= '0;
+      sum         <= '0;
+      offset      <= '0;
       word        <= switch_word(IDLE, 1'b0, 1'b0, 1'b0);
       refresh     <= 1'b0;
       enable      <= 1'b0;
@@ -133,20 +154,35 @@ module hemcyc_ctrl #(
       end
       if (!ready)
         count <= count + 5'd1;
-      if (phase_next == PH1) begin
+
+      // held requests
+      if (begin_conversion)
         start_held <= 1'b0;
-        cal_held   <= 1'b0;
-      end else if (!ready && start) begin
+      else if (start && (!ready || calibrating || begin_cal))
         start_held <= 1'b1;
-        cal_held   <= request_cal;
+      if (begin_cal)
+        cal_held <= 1'b0;
+      else if (cal_req && !calibrating)
+        cal_held <= 1'b1;
+
+      // calibration
+      if (begin_cal) begin
+        conversions <= '0;
+        sum         <= '0;
+      end else if (last && calibrating) begin
+        conversions <= conversions + 4'd1;
+        sum         <= sum_next;
       end
+      if (cal_done)
+        offset <= offset_next;
+
       word <= word_next;
       // the cmfb is refreshed every other clock while idle and in every reset phase of a conversion
       refresh <= (phase_next == IDLE) ? !refresh : (word_next & XR) != 0;
       enable  <= (phase_next == PH3) || (phase_next == PHC);
       busy    <= phase_next != IDLE;
-      valid   <= last;
-      if (last) begin
+      valid   <= last && !calibrating;
+      if (last && !calibrating) begin
         if (corrected < 0)
           code <= '0;
         else if (corrected > 1023)

@@ -60,6 +60,18 @@ module ctrl_seq_tb;
   logic       valid_due = 1'b0;
   logic [9:0] code_held = '0;
 
+  // offset register in quarter LSBs, and the calibration in progress
+  int offset_due = 0;
+  int cal_sum = 0;
+  int cal_done = 0;
+
+  int calibration_codes [16];
+
+  // a start or cal_req for one clock after the conversion clock named by poke_clock
+  int poke_clock = -1;
+  bit poke_start = 1'b0;
+  bit poke_cal = 1'b0;
+
   // outputs expected before the present edge
   logic [31:0] sw_before;
   logic        rf_before = 1'b0;
@@ -89,8 +101,21 @@ module ctrl_seq_tb;
     return mask;
   endfunction
 
-  // vr is "p", "n" or "z"
+  // vr is "p", "n" or "z". Each word is parsed once and kept, because parsing at every edge is slow.
+  logic [31:0] known_words [128];
+  bit          known [128];
+
   function automatic logic [31:0] expected_word(input int phase, input string vr, input bit cal);
+    int key;
+    key = phase * 8 + (vr == "p" ? 4 : vr == "n" ? 2 : 0) + cal;
+    if (!known[key]) begin
+      known_words[key] = parse_word(phase, vr, cal);
+      known[key] = 1'b1;
+    end
+    return known_words[key];
+  endfunction
+
+  function automatic logic [31:0] parse_word(input int phase, input string vr, input bit cal);
     string closed, token;
     logic [31:0] word;
     int first;
@@ -130,6 +155,25 @@ module ctrl_seq_tb;
     return (hs + ((ls & ~hs) >> 1));
   endfunction
 
+  // mean offset of 16 codes against 511.25 in quarter LSBs, rounded half up and saturated
+  function automatic int offset_of(input int sum);
+    int quarters;
+    quarters = int'($floor((sum - 8180) / 4.0 + 0.5));
+    return quarters > 511 ? 511 : quarters < -512 ? -512 : quarters;
+  endfunction
+
+  function automatic logic [9:0] corrected(input logic [9:0] raw, input int offset);
+    int result;
+    result = int'(raw) - int'($floor(offset / 4.0 + 0.5));
+    return result < 0 ? 10'd0 : result > 1023 ? 10'd1023 : 10'(result);
+  endfunction
+
+  // 511 in the form of a zero input, every other code with l wherever h
+  task automatic decisions_for(input int target, output logic [9:0] hs, output logic [9:0] ls);
+    hs = (target == 511) ? 10'd0 : 10'(target);
+    ls = (target == 511) ? 10'h3ff : 10'(target);
+  endtask
+
   // Called at a rising edge. Summing plates open before tap1, free plates open between tap1 and
   // tap2, and closings, rf's closing and cmp_en follow tap2.
   task automatic check_edge(input int phase, input string vr, input bit cal, input logic refresh, input string where);
@@ -149,6 +193,7 @@ module ctrl_seq_tb;
 
     #(1.0 - (TAP1 + TAP2) / 2);
     check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, {where, ": unknown output"});
+    check(dut.offset === 10'(offset_due), $sformatf("%s: offset %0d, expected %0d", where, dut.offset, offset_due));
     check(sw === after, $sformatf("%s: sw %08h, table gives %08h", where, sw, after));
     check(rf === refresh, {where, ": rf"});
     check(cmp_en === enable, {where, ": cmp_en"});
@@ -175,12 +220,13 @@ module ctrl_seq_tb;
 
   // hs and ls hold the decisions with the first one as msb. Entered just after a negedge, in
   // the clock before PH1, and left after the negedge of the last PHC, so chain can request the
-  // next conversion on time. A held start was given during the start-up count.
+  // next conversion on time. held means the request is already in: from the count, from an
+  // earlier poke, or from the calibration itself.
   task automatic convert(input logic [9:0] hs, input logic [9:0] ls, input bit cal, input bit chain, input bit held);
     int    phase, cycle, decision;
     string vr;
     if (!held) begin
-      start   = 1'b1;
+      start   = !cal;
       cal_req = cal;
     end
     vr = "z";
@@ -201,9 +247,10 @@ module ctrl_seq_tb;
                  $sformatf("clock %0d phase %0d", clock, phase));
       valid_due = 1'b0;
 
+      // a calibration ignores cal_req, so it carries noise there
       @(negedge clk);
-      start   = 1'b0;
-      cal_req = $urandom;
+      start   = poke_start && clock == poke_clock;
+      cal_req = (clock == poke_clock) ? poke_cal : cal && 1'($urandom);
 
       // decisions only count at the end of PH3 and PHC, so the comparator lines carry noise elsewhere
       if (phase == PH3 || phase == PHC) begin
@@ -215,19 +262,55 @@ module ctrl_seq_tb;
       end
     end
 
-    start     = chain;
-    cal_req   = 1'b0;
-    valid_due = 1'b1;
-    code_held = combine(hs, ls);
+    start      = chain;
+    cal_req    = 1'b0;
+    poke_clock = -1;
+    if (cal) begin
+      cal_sum += combine(hs, ls);
+      cal_done++;
+      if (cal_done == 16) begin
+        offset_due = offset_of(cal_sum);
+        cal_sum    = 0;
+        cal_done   = 0;
+      end
+    end else begin
+      valid_due = 1'b1;
+      code_held = corrected(combine(hs, ls), offset_due);
+    end
   endtask
 
-  // idle clocks of the start-up count, entered and left just after a negedge; a start and cal_req
+  // 16 calibration conversions of the codes in calibration_codes
+  task automatic calibrate(input bit chain, input bit held);
+    logic [9:0] hs, ls;
+    for (int i = 0; i < 16; i++) begin
+      decisions_for(calibration_codes[i], hs, ls);
+      convert(hs, ls, 1'b1, i == 15 && chain, held || i > 0);
+    end
+  endtask
+
+  // codes near 511 whose sum exceeds 16 * 511.25 by excess
+  task automatic codes_near_zero(input int excess);
+    int sum = 0;
+    for (int i = 0; i < 15; i++) begin
+      calibration_codes[i] = 511 + int'($urandom % 17) - 8;
+      sum += calibration_codes[i];
+    end
+    calibration_codes[15] = 8180 + excess - sum;
+  endtask
+
+  task automatic convert_code(input int target, input bit chain, input bit held);
+    logic [9:0] hs, ls;
+    decisions_for(target, hs, ls);
+    convert(hs, ls, 1'b0, chain, held);
+  endtask
+
+  // idle clocks of the start-up count, entered and left just after a negedge; start and cal_req
   // go in for one clock after the clock named by at, and a start given before stays up
-  task automatic count_clocks(input int at, input bit cal);
+  task automatic count_clocks(input int at, input bit go, input bit cal);
     for (int clock = 1; clock <= STARTUP; clock++) begin
       idle_clock();
       if (at > 0 && clock == at) begin
-        start   = 1'b1;
+        start   = go;
         cal_req = cal;
       end else if (at > 0 && clock == at + 1) begin
         start   = 1'b0;
@@ -252,6 +335,12 @@ module ctrl_seq_tb;
 
   logic [9:0] hs, ls;
 
+  // excess of the 16 codes over 16 * 511.25, the register it gives and the correction in LSBs
+  int rounding [8][3] = '{
+    '{2, 1, 0}, '{-2, 0, 0}, '{-3, -1, 0}, '{5, 1, 0},
+    '{6, 2, 1}, '{-6, -1, 0}, '{-10, -2, 0}, '{-14, -3, -1}
+  };
+
   initial begin
     sw_before = expected_word(IDLE, "z", 1'b0);
 
@@ -267,17 +356,62 @@ module ctrl_seq_tb;
     check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output in reset after clocks");
     rst_n = 1'b1;
 
-    // start and cal_req in count clock 10: the calibration starts when the count ends
-    count_clocks(10, 1'b1);
-    convert(10'b0000000000, 10'b1111111111, 1'b1, 1'b0, 1'b1);
+    // start and cal_req in count clock 10: the calibration runs when the count ends, then the start
+    count_clocks(10, 1'b1, 1'b1);
+    codes_near_zero(23);
+    calibrate(1'b0, 1'b1);
+    check(offset_due == 6, "bench offset of +23/16 LSB");
+    convert_code(729, 1'b0, 1'b1);
     idle_clock();
     check(conversion_clocks == 84, $sformatf("conversion took %0d clocks", conversion_clocks));
-    check(code === 10'd511, $sformatf("calibration gives %0d, expected 511", code));
+    check(code === 10'd727, $sformatf("729 after the calibration gives %0d, expected 727", code));
+    idle_clock();
+
+    // rounding of the register and of the correction, halves upward
+    foreach (rounding[i]) begin
+      codes_near_zero(rounding[i][0]);
+      calibrate(1'b0, 1'b0);
+      check(offset_due == rounding[i][1], $sformatf("bench offset for excess %0d", rounding[i][0]));
+      idle_clock();
+      check(dut.offset === 10'(rounding[i][1]),
+            $sformatf("excess %0d gives offset %0d, expected %0d", rounding[i][0], dut.offset, rounding[i][1]));
+      convert_code(600, 1'b0, 1'b0);
+      idle_clock();
+      check(code === 10'(600 - rounding[i][2]),
+            $sformatf("600 with offset %0d gives %0d, expected %0d", rounding[i][1], code, 600 - rounding[i][2]));
+    end
+
+    // saturation at both ends, and codes clipped by the correction
+    foreach (calibration_codes[i]) calibration_codes[i] = 1023;
+    calibrate(1'b0, 1'b0);
+    idle_clock();
+    check(dut.offset === 10'sd511, "top saturation");
+    convert_code(1023, 1'b0, 1'b0);
+    idle_clock();
+    check(code === 10'd895, $sformatf("1023 with offset 511 gives %0d", code));
+    convert_code(100, 1'b0, 1'b0);
+    idle_clock();
+    check(code === 10'd0, $sformatf("100 with offset 511 gives %0d", code));
+    foreach (calibration_codes[i]) calibration_codes[i] = 0;
+    calibrate(1'b0, 1'b0);
+    idle_clock();
+    check(dut.offset === -10'sd512, "bottom saturation");
+    convert_code(0, 1'b0, 1'b0);
+    idle_clock();
+    check(code === 10'd128, $sformatf("0 with offset -512 gives %0d", code));
+    convert_code(1000, 1'b0, 1'b0);
+    idle_clock();
+    check(code === 10'd1023, $sformatf("1000 with offset -512 gives %0d", code));
+
+    // no offset for the cases below, and a start at the end of the calibration goes straight on
+    foreach (calibration_codes[i]) calibration_codes[i] = i < 4 ? 512 : 511;
+    calibrate(1'b1, 1'b0);
 
     // example of the combination: B1 = 1001000100, B0 = 0100101010
     hs = 10'b1001000100;
     ls = 10'b0100101010 | hs;  // l is high wherever h is
-    convert(hs, ls, 1'b0, 1'b0, 1'b0);
+    convert(hs, ls, 1'b0, 1'b0, 1'b1);
+    check(dut.offset === 10'sd0, "zero offset");
     check(combine(hs, ls) == 10'd729, "bench combination of the example");
     idle_clock();
     check(conversion_clocks == 84, $sformatf("conversion took %0d clocks", conversion_clocks));
@@ -304,15 +438,69 @@ module ctrl_seq_tb;
     idle_clock();
     check(code === 10'd0, $sformatf("bottom gives %0d", code));
 
-    // back to back, the second one in calibration
-    convert(10'b0000000000, 10'b1111111111, 1'b0, 1'b1, 1'b0);
-    convert(10'b0111111111, 10'b1111111111, 1'b1, 1'b1, 1'b0);
-    check(conversion_clocks == 84, $sformatf("first of three took %0d clocks", conversion_clocks));
-    convert(10'b1001000100, 10'b1101101110, 1'b0, 1'b0, 1'b0);
-    check(conversion_clocks == 84, $sformatf("second of three took %0d clocks", conversion_clocks));
+    // back to back, cal_req in the second conversion: its code comes out, then the calibration,
+    // and a start at the end of that conversion waits for the calibration
+    convert_code(511, 1'b1, 1'b0);
+    poke_clock = 40;
+    poke_cal   = 1'b1;
+    poke_start = 1'b0;
+    convert_code(300, 1'b1, 1'b1);
+    check(conversion_clocks == 84, $sformatf("first of two took %0d clocks", conversion_clocks));
+    codes_near_zero(-41);
+    calibrate(1'b0, 1'b1);
+    check(offset_due == -10, "bench offset of -41/16 LSB");
+    check(code === 10'd300 && conversion_clocks == 84, $sformatf("second of two gives %0d", code));
+    convert_code(729, 1'b0, 1'b1);
     idle_clock();
-    check(conversion_clocks == 84, $sformatf("third of three took %0d clocks", conversion_clocks));
-    check(code === 10'd729, "third of three");
+    check(conversion_clocks == 84, $sformatf("conversion after the calibration took %0d clocks", conversion_clocks));
+    check(code === 10'd731, $sformatf("729 with offset -10 gives %0d, expected 731", code));
+    idle_clock();
+
+    // a start in the calibration is served after it
+    codes_near_zero(0);
+    for (int i = 0; i < 16; i++) begin
+      logic [9:0] cal_hs, cal_ls;
+      decisions_for(calibration_codes[i], cal_hs, cal_ls);
+      if (i == 6) begin
+        poke_clock = 17;
+        poke_start = 1'b1;
+        poke_cal   = 1'b0;
+      end
+      convert(cal_hs, cal_ls, 1'b1, 1'b0, i > 0);
+    end
+    convert_code(729, 1'b0, 1'b1);
+    idle_clock();
+    check(code === 10'd729, $sformatf("start in the calibration gives %0d, expected 729", code));
+    idle_clock();
+
+    // asynchronous reset in a calibration: the register is cleared and the calibration dropped
+    foreach (calibration_codes[i]) calibration_codes[i] = 1023;
+    calibrate(1'b0, 1'b0);
+    idle_clock();
+    check(dut.offset === 10'sd511, "offset before the reset");
+    cal_req = 1'b1;
+    repeat (300) @(negedge clk);
+    cal_req = 1'b0;
+    @(posedge clk);
+    #((TAP1 + TAP2) / 2);
+    rst_n = 1'b0;
+    #0.1;
+    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output after a reset in a calibration");
+    check(sw === expected_word(IDLE, "z", 1'b0) && !rf && !busy && !valid && !cmp_en && code === 10'd0
+          && dut.offset === 10'sd0, "reset in a calibration");
+    @(negedge clk);
+    rst_n = 1'b1;
+    code_held     = '0;
+    offset_due    = 0;
+    cal_sum       = 0;
+    cal_done      = 0;
+    sw_before     = expected_word(IDLE, "z", 1'b0);
+    rf_before     = 1'b0;
+    enable_before = 1'b0;
+    count_clocks(0, 1'b0, 1'b0);
+    convert_code(729, 1'b0, 1'b0);
+    idle_clock();
+    check(code === 10'd729, "conversion after a reset in a calibration");
     idle_clock();
 
     // asynchronous reset in a conversion, between tap1 and tap2 of an edge
@@ -335,7 +523,7 @@ module ctrl_seq_tb;
 
     // a start held through the whole count
     start = 1'b1;
-    count_clocks(0, 1'b0);
+    count_clocks(0, 1'b0, 1'b0);
     start = 1'b0;
     convert(10'b1001000100, 10'b1101101110, 1'b0, 1'b0, 1'b1);
     idle_clock();

@@ -75,10 +75,13 @@ the script draws (`make layout-png` copies it).
 | vinp, vinm | input | vcm +/- vid/2, vid from -0.4 to 0.4 V |
 | vcm, vcmi, vrefp, vrefm | input | 0.6, 0.45, 0.8, 0.4 V |
 | ibias | input | 5 uA into the bias mirror |
-| clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz; after rst_n rises the column counts 16 clocks before busy can rise, and a start (with cal_req) that comes during the count is held until it ends |
+| clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz; after rst_n rises the column counts 16 clocks before busy can rise, and a start or cal_req that comes during the count is held until it ends; cal_req starts the calibration (16 conversions of the shorted input) |
 | code[9:0], valid, busy | output | vddd logic; code is offset binary, valid for one clock after the last PHC |
 
-The switch network, its control word and the phase table are in doc/switches.md. The review of the
+The offset register (10 bits, two's complement, quarter LSB, -512 to +511, cleared by rst_n) takes
+the mean offset of the 16 calibration codes against 511.25, and every later code is the raw code
+less the register rounded to whole LSBs, clipped to 0 and 1023. The switch network, its control
+word, the phase table and the calibration's timing are in doc/switches.md. The review of the
 plan is doc/design_review.rst and the design failures met so far are in doc/design_notes.md.
 
 ## Use
@@ -89,8 +92,15 @@ IHP SG13G2 PDK under $PDK_ROOT and signoff), the main job builds the controller 
 
     make cosim benches layout && signoff sim -j 3 signoff/hemcyc.toml adc_dc --corner tt --at vid=-0.32,0,0.32
 
-The tests (unit tests of the measurement scripts, the controller's Icarus testbench, the d_cosim
-smoke test, and `signoff run` whole on every configuration in signoff/):
+The real-number model (model/hemcyc_model.sv) is built with Verilator around the controller by
+`make model`. Its command benches characterise the blocks at the run's corner and then run it, for
+example the ramp, the sine and the noise estimate at tt:
+
+    make model benches && signoff sim signoff/hemcyc.toml model --corner tt
+
+The tests (unit tests of the measurement scripts and of the model, the controller's Icarus
+testbench, the d_cosim smoke test, and `signoff run` whole on every configuration in signoff/,
+which runs the model's benches, ctrl_tb and ctrl_reset too):
 
     make test
 

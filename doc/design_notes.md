@@ -305,3 +305,64 @@ outputs sit at the references' common mode, so the thresholds move with the OTA'
 At the cm_error row's extremes, vcm - 20 mV and vcm + 20 mV, 30 samples at ss_cold give a worst
 |mean| + 3 sigma of 26.4 mV on the high threshold and 31.8 mV on the low one, both at vcm + 20 mV
 (`make record-cmp-cm`), within the 40 mV target and the 50 mV that the last decision tolerates.
+
+## Real-number model
+
+**Residue error as an output shift.** The first model added the transistors' PH3 residue error to
+the output at the end of PH3 and recomputed X and S from their charge. S floats in PH3, so only
+about half of the shift reached C2's charge, and a residue error of 2 LSB moved the code by 1
+(tests/test_model.py). The error now enters as charge on S when its reset switch opens before PH3
+(and before PHC for a cycle's error), which is where the transistors put it, and 2 LSB moves the
+code by 2.
+
+**Calibration words outside the table.** A calibration conversion samples vcm where the table
+samples vin, so the model found no phase for its PH2 word and stopped (ctrl_tb). The model now
+matches a word against the table with b1i and b2i replaced by b1z and b2z as well.
+
+**Mean code of an offset-free column.** The controller first took the offset against 16 times
+the zero-input code 511. A zero input lies 0.75 LSB into code 511, so once noise spreads the
+codes over a code, an offset-free column averages 511.25, and the register read a quarter LSB too
+high on average. The reference is now 16 x 511.25 = 8180.
+
+**Simulation time of the model.** The model in Icarus took 27 ms a conversion (500 conversions of a
+ramp in 13.4 s, of which 1.7 s is the controller and the bench), so the 17120 conversions of the
+DNL ramp would take 8 minutes at each corner. Verilator runs the same sources in 0.6 ms a
+conversion with the same codes (500-conversion ramp compared code by code), so the model's command
+benches use a Verilator build (make model) and ctrl_tb runs in Icarus, where it takes about 5 s.
+Icarus 13 crashed on a function that held a local unpacked array inside nested loops, and the
+phase lookup is written without one.
+
+**Threshold errors and the last decision.** The review expected the last decision to tolerate only
+Vref/8 (50 mV) of threshold error, because its l bit is dropped by B1 + (B0 >> 1). The model does
+not show that. The last decision's h threshold decides between two codes that differ by one LSB
+for every input alike, so its error moves all transitions by the same fraction of an LSB, which is
+an offset and leaves the DNL alone. Ramps of the model with the nominal parameters and both
+thresholds 49 or 55 mV off in either direction give a DNL of 0.04 to 0.10 LSB and no missing code,
+as do thresholds of 0.2 and -0.2 V (DNL 0.34 LSB). A high threshold of 0.23 V leaves 187 codes
+missing, because residues then leave the +-Vref range (tests/test_model.py and scratch ramps of
+the model). The thresholds therefore have the +-Vref/4 of redundancy at every decision.
+
+**Noise above the stretch row.** The model's noise estimate is 0.77 LSB rms at tt against the
+0.5 LSB of the stretch row, and its SNDR near Nyquist 52.8 dB against 56 dB (model, signoff sim at
+tt on the working tree before the first CI of the model). Nearly all of it is the OTA: the
+integrated differential output noise of the hold networks from .noise is 0.33 to 0.72 mV rms
+(PH3 0.33 mV, PH5 0.72 mV), which the model adds to the output at the end of each hold phase and
+which alone gives 0.73 LSB. The kT/C of the summing nodes' resets gives 0.24 LSB, that of the
+emptied plates 0.12 LSB and that of the input sample 0.10 LSB. The noise figures of the hold
+networks include the thermal noise of their own switches, so the model adds no separate kT/C for
+the capacitors that sample the output. These rows gate nothing, and lowering the OTA's noise is
+left for work beyond the specification.
+
+**Agreement at +0.32 V.** At tt the transistor column gives 920 for +0.32 V and the model 921, one
+LSB apart and within the limit (model_dc, signoff sim at tt). The model converts to 921.16 on a
+continuous scale (ideal 921.35), so the transistors lose at least another 0.16 LSB at 80 % of full
+scale that the model does not hold. The characterisation measures residue errors at zero input
+only, so a signal-dependent error, such as the charge that the input switches leave as they open,
+is not in the model.
+
+**Characterisation time.** One characterisation takes 125 to 146 s of one thread (model,
+model_dc and two model_offset samples at tt, signoff sim): the zero-input transient of one cycle
+about 58 s, the loop gain and .noise of the eight hold networks about 46 s (three operating points
+each), the threshold search 15 s, the gain table 8 s and the capacitors 5 s. Source stepping made
+the operating points three times faster, but failed one of them at ss_cold and stopped one mismatch
+sample's transient, so the default strategy stays.

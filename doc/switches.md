@@ -88,8 +88,8 @@ CR1 and CR2 sample the output from PH2 and PHB on, one phase before the decision
 so those phases start near their final value. CR1 and CR2 are empty when they start, because PH1 and
 PHA reset them, and their summing plates stay on vcmi, so the early sample does not enter the residue.
 
-In a conversion with cal_req set, b1z and b2z take the place of b1i and b2i in PH1 and PH2, so both
-sampling capacitors see vcm (input shorted).
+In a calibration conversion, b1z and b2z take the place of b1i and b2i in PH1 and PH2, so both
+sampling capacitors see vcm (input shorted). Its PH1 word is then the same as the idle word.
 
 The phase table is kept once, in benches/phase_pwl.py. The controller's word table
 (rtl/hemcyc_phases.svh) and the switch words of the block benches are generated from it, and the unit
@@ -101,8 +101,7 @@ rf closes the CMFB refresh capacitors onto the outputs. In a conversion it follo
 (PH1, PH4, PH7 and PHA), where nothing samples the outputs. While the column is idle, and during the
 start-up count, it toggles every clock, so the refresh capacitors spend one clock on the outputs and
 one clock recharging to vcm - vbcm. After rst_n rises the controller holds the idle word for 16 clocks
-before busy can rise. A start that arrives during the count is held, together with cal_req, and the
-conversion begins when the count ends.
+before busy can rise. A start or cal_req that arrives during the count is held until the count ends.
 
 ## Timing
 
@@ -132,3 +131,34 @@ inverters: the first gives the inverted bit to the PMOS gates of a transmission 
 to the NMOS gates, so a switch moves only when its own bit changes. The output short shares xr's
 driver, since no free plate meets the outputs in a reset phase. rf drives rs and rsb, which also drive
 the refresh switches of the CMFB.
+
+## Calibration
+
+A calibration is 16 back-to-back conversions of the shorted input. busy rises at the first PH1 and
+stays high until the offset register is written, at the edge that ends the last PHC of the 16th
+conversion. valid is not asserted for these conversions and code keeps its value.
+
+The raw code of a conversion is B1 + (B0 >> 1) before any correction. The 16 raw codes are summed and
+the register takes their mean offset in quarter LSBs, which is floor((sum - 8180 + 2) / 4) saturated
+to the register's range. The reference of 511.25 is the mean code of an offset-free column at zero
+input once noise spreads its codes, since a zero input lies 0.75 LSB into code 511. Every code delivered after that is
+the raw code minus floor((offset + 2) / 4), clipped to 0 and 1023.
+
+| Register | Width | Unit | Range | Reset value | Rounding |
+|---|---|---|---|---|---|
+| offset | 10 bits, two's complement | quarter LSB | -512 to +511 | 0 | halves upward, for the mean and again for the correction in whole LSBs |
+
+start and cal_req are sampled at rising edges. A request that cannot be served at once is held, and
+when both wait the calibration goes first.
+
+| State | start | cal_req |
+|---|---|---|
+| start-up count | held | held |
+| idle | conversion begins | calibration begins |
+| conversion, before its last PHC | ignored | held |
+| last PHC of a conversion | next conversion begins at once | calibration begins at once |
+| calibration | held, served once the register is written | ignored |
+
+The code of a conversion during which cal_req arrived is still delivered with valid, and the
+calibration follows without an idle clock. rst_n clears the register, drops a calibration in progress
+and clears every held request.
