@@ -23,6 +23,7 @@ CAPACITORS = ("c1", "c2", "c3", "c4", "r1", "r2", "cc")
 SIDES = ("p", "m")
 
 SERVO_TOLERANCE_V = 5e-3
+REST_ERROR_V = 30e-3
 LEAST_GAIN = 10.0
 REQUIRED_SWING_V = 0.5
 LEAST_GAIN_ROWS = 7
@@ -148,10 +149,17 @@ def gain_points(figures, targets):
 
 def select_gain(points):
     """Rows (target, gain) of the unbroken run of good targets around zero, where the servo held its
-    target and the amp still has gain; the range of those targets is the swing."""
+    target and the amp still has gain; the range of those targets is the swing.
+
+    The servo closes a unity loop, so the amp's input offset stays on the output at every target (up
+    to 12 mV in a mismatch sample). A target counts as held when its error is that of the rest point
+    within the tolerance, and the rest point's own error must stay under REST_ERROR_V."""
     points = sorted(points)
-    good = [abs(vod - target) <= SERVO_TOLERANCE_V and gain > LEAST_GAIN for target, vod, gain in points]
     centre = min(range(len(points)), key=lambda index: abs(points[index][0]))
+    rest_error = points[centre][1] - points[centre][0]
+    good = [abs(vod - target - rest_error) <= SERVO_TOLERANCE_V and gain > LEAST_GAIN
+            for target, vod, gain in points]
+    good[centre] = abs(rest_error) <= REST_ERROR_V and points[centre][2] > LEAST_GAIN
     if not good[centre]:
         target, vod, gain = points[centre]
         raise CharacteriseError(f"char_gain: no gain at rest (target {target} V, output {vod} V, gain {gain})")

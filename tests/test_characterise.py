@@ -109,12 +109,13 @@ def test_gain_targets_span_the_required_grid():
 
 # gain and swing
 
-def points(fail_low=(), fail_high=(), last=6):
-    """Targets in 0.1 V steps; the servo misses by 20 mV at fail_low, the gain falls to 8 at fail_high."""
+def points(fail_low=(), fail_high=(), last=6, offset=0.001):
+    """Targets in 0.1 V steps; the servo misses by 50 mV at fail_low, the gain falls to 8 at fail_high,
+    and every output carries the amp's offset."""
     result = []
     for step in range(-last, last + 1):
         target = step / 10
-        vod = target + (0.02 if target in fail_low else 0.001)
+        vod = target + (0.05 if target in fail_low else 0.0) + offset
         gain = 8.0 if target in fail_high else 500 - 300 * target ** 2 + 10 * target
         result.append((target, vod, gain))
     return result
@@ -154,6 +155,13 @@ def test_a_good_target_beyond_a_failed_one_is_not_taken():
 def test_swing_short_of_half_a_volt_fails(failed):
     with pytest.raises(Error, match="short of"):
         characterise.select_gain(points(**failed))
+
+
+@pytest.mark.parametrize("offset", [0.012, -0.012])
+def test_offset_of_a_mismatch_sample_on_every_output_is_held(offset):
+    rows, swing = characterise.select_gain(points(offset=offset))
+    assert swing == (-0.6, 0.6)
+    assert len(rows) == 13
 
 
 def test_failed_target_at_rest_fails():
