@@ -90,7 +90,7 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - Cu = 300 fF. The noise estimate sums every kT/C event plus the OTA's .noise in each
        sampling network.
      - ``model``: the noise estimate by contribution
-     - estimate 0.77 LSB rms at tt (OTA's .noise in the hold networks 0.73 LSB, kT/C of the summing
+     - estimate 0.77 LSB rms at tt in the CI of ce60af3 (OTA's .noise in the hold networks 0.73 LSB, kT/C of the summing
        nodes 0.24, of the emptied plates 0.12, of the input sample 0.10), so the stretch row is
        missed; see the design notes
    * - R8

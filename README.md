@@ -30,8 +30,10 @@ amp (the OTA with its CMFB) is drawn and extracted (capacitance only), and every
 column simulates that extraction; bias, swnet and cmp15 are schematics with estimated wire loads.
 The Source column says which: "extracted amp" means the run holds the extracted amp with the other
 blocks as schematics, "schematic" means no extracted block took part. The run is named beside
-each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit de4960d, "run folder" is
-`signoff sim` of the design named. Rows that are not met yet, and parts not built, are listed in
+each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit ce60af3, "run folder" is
+`signoff sim` of the design named. "model" means the real-number model, with its parameters from
+block simulations of the extracted amp and the other blocks' schematics at the same corner or
+mismatch sample in the same run. Rows that are not met yet, and parts not built, are listed in
 signoff/pending with their reasons.
 
 | Figure | Value | Limit | Corner | Source | Run |
@@ -54,10 +56,18 @@ signoff/pending with their reasons.
 | Input sampling error on C2, worst previous residue | 0.36 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | schematic | sampling, CI |
 | Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 at ff_hot (0.077 and 0.18 fC at ss_cold); strobe ends 0.14 ns after the summing gates cross at ff_hot | none | ff_hot, ss_cold | schematic | inject, make record-inject on 92d0f7d |
 | Least Vds - Vdsat in amp and bias (plan: 0.1 V) | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn, bias replica) at ff_hot | open, see pending | ss_cold, ff_hot | schematic | ota_op, make record-op on 0494901 |
-| CPU time of one whole-column conversion | 656 to 824 s in CI with every core busy (2022 s before the driver change) | 2 min aim (over) | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
+| CPU time of one whole-column conversion | 854 to 877 s in CI with every core busy (2022 s before the driver change); a characterisation for the model 97 to 167 s | 2 min aim (over) | tt, ss_cold, ff_hot | extracted amp | adc_dc and model_dc, CI |
 | Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | tt | schematic | adc_b2b, make record-b2b on 92d0f7d |
-| Planted faults: C2's p-side input switch on vinm; xmfa gated from xp in the layout | caught by sampling_error (every corner) and by LVS | caught | | | CI |
-| Clean-clone CI | 26.8 min wall, 181 CPU-minutes, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (11 of 19) | 30 min aim | | | .ci/run |
+| Model against transistors, \|model code - transistor code\| for -0.32, 0, +0.32 V | 0, 0, 1 at tt and ss_cold (model 921, transistors 920 at +0.32 V), 0, 0, 0 at ff_hot | 1 LSB | tt, ss_cold, ff_hot | model and extracted amp | model_dc, CI |
+| DNL of a ramp of 17120 conversions, thresholds as characterised | 0.036 LSB worst, no missing code | 0.7 LSB, none missing | tt, ss_cold, ff_hot | model | model, CI |
+| Zero-input offset after the start-up calibration, sigma of 30 samples | 0.34 LSB | 0.5 LSB | tt | model | model_offset, CI |
+| Same before calibration (printed) | 0.64 LSB | none | tt | model | model_offset, CI |
+| Input-referred noise, an estimate from .noise of the hold networks and kT/C of the other sampling events | 0.77 LSB rms (0.73 at ss_cold, 0.95 at ff_hot), the OTA 0.73 of it at tt | 0.5 LSB, stretch (missed) | tt | model | model, CI |
+| SNDR, 4096 conversions of a sine at 118.5 kHz | 52.8 dB (53.2 at ss_cold, 51.3 at ff_hot) | 56 dB, stretch (missed) | tt | model | model, CI |
+| Controller testbench around the model (calibration, range, back-to-back, cal_req and reset mid-conversion) | 0 failures | 0 | | model and RTL | ctrl_tb, CI |
+| Reset test, outputs unknown after reset | 0 | 0 | | RTL, Icarus | ctrl_reset, CI |
+| Planted faults: C2's p-side input switch on vinm; xmfa gated from xp in the layout; the latch's reference pair 3 um wide; the calibration average shifted by one bit | caught by sampling_error (every corner, 512 LSB), by LVS, by dnl (every corner, 132 to 150 LSB) and by logic_bench (183 failures) | caught | | | CI |
+| Clean-clone CI | 61.3 min wall, 430 CPU-minutes, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (17 of 19) | 30 min aim (over) | | | .ci/run |
 
 The layout of amp (layout/amp.py, `make layout`) puts the input pair and its flipped voltage
 followers in a common centroid of wells A | B B | A with dummies, interdigitates the mirrors, and

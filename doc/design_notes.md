@@ -343,8 +343,8 @@ missing, because residues then leave the +-Vref range (tests/test_model.py and s
 the model). The thresholds therefore have the +-Vref/4 of redundancy at every decision.
 
 **Noise above the stretch row.** The model's noise estimate is 0.77 LSB rms at tt against the
-0.5 LSB of the stretch row, and its SNDR near Nyquist 52.8 dB against 56 dB (model, signoff sim at
-tt on the working tree before the first CI of the model). Nearly all of it is the OTA: the
+0.5 LSB of the stretch row, and its SNDR near Nyquist 52.8 dB against 56 dB (model, clean-clone CI
+of ce60af3; 0.73 and 0.95 LSB, 53.2 and 51.3 dB at ss_cold and ff_hot). Nearly all of it is the OTA: the
 integrated differential output noise of the hold networks from .noise is 0.33 to 0.72 mV rms
 (PH3 0.33 mV, PH5 0.72 mV), which the model adds to the output at the end of each hold phase and
 which alone gives 0.73 LSB. The kT/C of the summing nodes' resets gives 0.24 LSB, that of the
@@ -353,16 +353,29 @@ networks include the thermal noise of their own switches, so the model adds no s
 the capacitors that sample the output. These rows gate nothing, and lowering the OTA's noise is
 left for work beyond the specification.
 
-**Agreement at +0.32 V.** At tt the transistor column gives 920 for +0.32 V and the model 921, one
-LSB apart and within the limit (model_dc, signoff sim at tt). The model converts to 921.16 on a
-continuous scale (ideal 921.35), so the transistors lose at least another 0.16 LSB at 80 % of full
-scale that the model does not hold. The characterisation measures residue errors at zero input
+**Agreement at +0.32 V.** At tt and ss_cold the transistor column gives 920 for +0.32 V and the
+model 921, one LSB apart and at the limit (model_dc, clean-clone CIs of 4bbe43c and ce60af3). The model
+converts to 921.16 at tt and 921.08 at ss_cold on a continuous scale (ideal 921.35), so the
+transistors lose at least another 0.16 and 0.08 LSB at 80 % of full scale that the model does not
+hold. At ff_hot both give 921. The characterisation measures residue errors at zero input
 only, so a signal-dependent error, such as the charge that the input switches leave as they open,
 is not in the model.
 
-**Characterisation time.** One characterisation takes 125 to 146 s of one thread (model,
-model_dc and two model_offset samples at tt, signoff sim): the zero-input transient of one cycle
+**Gain servo under mismatch.** In the first CI of the model, 12 of the 30 model_offset samples
+stopped in the gain characterisation, which required the servo to hold each target within 5 mV.
+The servo closes a unity loop around the amp, so the amp's input offset stays on the output at
+every target, 4.6 to 11.7 mV in those samples (char_gain, clean-clone CI of 4bbe43c). A target
+now counts as held when its error is that of the rest point within 5 mV, and the rest point's own
+error must stay under 30 mV. The logs of the 12 samples pass that test with the whole sweep of
++-0.6 V.
+
+**Characterisation time.** One characterisation takes 97 to 167 s of one thread (model, model_dc
+and the 30 model_offset samples, clean-clone CI of ce60af3 with every core busy), and the model's
+benches add about 190 CPU-minutes to CI, which now takes 430 CPU-minutes and 61 minutes on 8
+cores. The nine whole-column runs of model_dc (854 to 877 s each) are most of that, so the
+column's simulation time is still the lever for the CI time. Of one characterisation, the zero-input transient of one cycle
 about 58 s, the loop gain and .noise of the eight hold networks about 46 s (three operating points
-each), the threshold search 15 s, the gain table 8 s and the capacitors 5 s. Source stepping made
+each), the threshold search 15 s, the gain table 8 s and the capacitors 5 s (one run at tt,
+signoff sim). Source stepping made
 the operating points three times faster, but failed one of them at ss_cold and stopped one mismatch
 sample's transient, so the default strategy stays.
