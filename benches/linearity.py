@@ -128,6 +128,10 @@ def main(arguments=None):
     else:
         figures = sine_figures(codes, options.cycles)
 
+    print_figures(figures)
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 

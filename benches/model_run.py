@@ -26,25 +26,16 @@ RAMP_CONVERSIONS = 17120
 SINE_CONVERSIONS = 4096
 SINE_CYCLES = 2039
 NOISE_CONVERSIONS = 200
+NOISE_FIGURES = ["noise_input_lsb", "noise_summing_lsb", "noise_plates_lsb", "noise_ota_lsb", "noise_lsb"]
+OFFSET_FIGURES = ["offset_register_quarter_lsb", "raw_lsb", "cal_lsb"]
 
 
 class ModelError(Exception):
     pass
 
 
-def model_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(value)
-            except ValueError:
-                raise ModelError(f"model printed {line!r}") from None
-    return figures
-
-
-def run_model(folder, params, *arguments):
+def run_model(folder, params, names, *arguments):
+    """Run the model's bench and read the named figures that it prints, every one of which must be there."""
     if not MODEL.is_file():
         raise ModelError(f"{MODEL} is missing: make model builds it")
     seed = os.environ.get("SIGNOFF_SEED") or "1"
@@ -54,7 +45,7 @@ def run_model(folder, params, *arguments):
         log.write(" ".join(command) + "\n" + result.stdout + result.stderr)
     if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
         raise ModelError(f"model run {' '.join(arguments)} failed:\n{result.stdout}{result.stderr}")
-    return model_figures(result.stdout)
+    return characterise.figures_of("model", result.stdout, names)
 
 
 def transistor_code(folder, vid):
@@ -86,14 +77,9 @@ def transistor_code(folder, vid):
     return adc_code.read_code(adc_code.read_levels(run / "code.txt"), float(os.environ["SIGNOFF_VDD"]))
 
 
-def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-
-
 def dc(folder, params):
     vid = float(os.environ["SIGNOFF_VID"])
-    conversion = run_model(folder, params, f"+vid={vid}")
+    conversion = run_model(folder, params, ["model_code", "model_level"], f"+vid={vid}")
     model = int(conversion["model_code"])
     print(f"model_code = {model}")
     print(f"model_level = {conversion['model_level']:.3f}")
@@ -105,20 +91,20 @@ def dc(folder, params):
 
 def linearity_figures(folder, params):
     codes = folder / "ramp.txt"
-    run_model(folder, params, f"+ramp={RAMP_CONVERSIONS}", f"+codes={codes}")
-    show(linearity.ramp_figures(linearity.read_codes(codes)))
+    run_model(folder, params, [], f"+ramp={RAMP_CONVERSIONS}", f"+codes={codes}")
+    linearity.print_figures(linearity.ramp_figures(linearity.read_codes(codes)))
 
     codes = folder / "sine.txt"
-    run_model(folder, params, f"+sine={SINE_CONVERSIONS}", f"+cycles={SINE_CYCLES}", f"+codes={codes}")
-    show(linearity.sine_figures(linearity.read_codes(codes), SINE_CYCLES))
+    run_model(folder, params, [], f"+sine={SINE_CONVERSIONS}", f"+cycles={SINE_CYCLES}", f"+codes={codes}")
+    linearity.print_figures(linearity.sine_figures(linearity.read_codes(codes), SINE_CYCLES))
 
     # an estimate: kT/C of every sampling event and the OTA's .noise in each network, input-referred
     print("noise below: an estimate from .noise of each hold network and kT/C of the other sampling events")
-    show(run_model(folder, params, f"+noise={NOISE_CONVERSIONS}"))
+    linearity.print_figures(run_model(folder, params, NOISE_FIGURES, f"+noise={NOISE_CONVERSIONS}"))
 
 
 def offset(folder, params):
-    show(run_model(folder, params, "+offset"))
+    linearity.print_figures(run_model(folder, params, OFFSET_FIGURES, "+offset"))
 
 
 def main(arguments):
