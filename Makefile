@@ -6,7 +6,7 @@ CTRL_SRC  := $(ROOT)/rtl/hemcyc_ctrl.sv
 COSIM_SRC := $(ROOT)/rtl/hemcyc_cosim.sv $(CTRL_SRC)
 PHASE_INC := $(ROOT)/rtl/hemcyc_phases.svh
 
-MODEL_SRC := $(ROOT)/model/hemcyc_model.sv $(ROOT)/benches/model_bench.sv
+MODEL_SRC := $(ROOT)/model/hemcyc_model.sv $(ROOT)/model/model_bench.sv
 
 .PHONY: all cosim model rtl-test cosim-smoke clean
 
@@ -44,7 +44,7 @@ $(PHASE_INC): benches/phase_pwl.py
 
 rtl-test: $(PHASE_INC)
 	mkdir -p $(BUILD)/rtl-test
-	iverilog -g2012 -I $(ROOT)/rtl -o $(BUILD)/rtl-test/ctrl_seq_tb.vvp $(CTRL_SRC) $(ROOT)/tests/ctrl_seq_tb.sv
+	iverilog -g2012 -I $(ROOT)/rtl -o $(BUILD)/rtl-test/ctrl_seq_tb.vvp $(CTRL_SRC) $(ROOT)/rtl/ctrl_seq_tb.sv
 	cd $(BUILD)/rtl-test && vvp -n ctrl_seq_tb.vvp
 
 # signoff replaces $ROOT in a deck and its includes, and a plain run gets copies with it filled in
@@ -65,7 +65,7 @@ clean:
 # bench includes made from the phase table
 BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \
 	$(BUILD)/benches/sampling.inc $(BUILD)/benches/leak.inc $(BUILD)/benches/inject.inc \
-	$(BUILD)/benches/char.inc
+	$(BUILD)/benches/char.inc $(BUILD)/benches/taps.inc
 
 .PHONY: benches unit test
 
@@ -97,6 +97,11 @@ $(BUILD)/benches/leak.inc: benches/phase_pwl.py Makefile
 $(BUILD)/benches/inject.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py pwl idle:16 ph1 ph2 ph3 ph4 ph5z ph6z ph7 ph8 ph9 pha phb phc ph4:2 > $@
+
+# tap1 and tap2 from the array's edge, for every bench that clocks the comparator or the controller
+$(BUILD)/benches/taps.inc: benches/phase_pwl.py
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py taps > $@
 
 # the model's characterisation: residues at zero input through one cycle with VR = 0
 $(BUILD)/benches/char.inc: benches/phase_pwl.py Makefile

@@ -33,6 +33,11 @@ ccol_m vinm 0 1p
 * begins at 900 ns and at 5.1 us
 vck ck 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
 rck ck clk 50
+.param clk_first=0
+* tap1 and tap2 from the array's edge, at the same delays at every corner
+.include $ROOT/build/benches/taps.inc
+btap1 tap1 0 v={vdd}*v(tap1_unit)
+btap2 tap2 0 v={vdd}*v(tap2_unit)
 vrst rst0 0 pwl(0 0 90n 0 90.2n {vdd})
 rrst rst0 rst_n 50
 vstart start0 0 pwl(0 0 510n 0 510.2n {vdd} 5.2u {vdd} 5.2002u 0)
@@ -40,7 +45,7 @@ rstart start0 start 50
 vcal cal_req 0 0
 
 xctrl clk rst_n start cal_req h l tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid busy vddd 0 hemcyc_ctrl vdd={vdd}
-xcore vinp vinm vcm vcmi vrefp vrefm ibias clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en h l vdda vddd 0 adc_core
+xcore vinp vinm vcm vcmi vrefp vrefm ibias tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en h l vdda vddd 0 adc_core
 
 .control
 set num_threads=1

@@ -1,9 +1,16 @@
-"""Output code of one conversion, read from the logic levels that the adc_dc deck writes.
+"""Output code of one conversion, read from the logic levels that the adc_dc deck writes, and the
+same conversion on a continuous scale.
 
 code.txt is ngspice wrdata of v(valid) and v(code0) .. v(code9) on a uniform grid: a time and a
 value column for each. The code is read in the middle of a clock with valid high, the first one
 unless --conversion picks a later conversion; --vid gives the input where the run has no vid
 parameter.
+
+level.txt is wrdata of v(clk), v(busy), v(sw6), v(sw7), v(outp) and v(outm) at the run's own time
+points. The level is the input that the column's decisions and its last residue stand for, weighted
+as the code is: 511.75 + (VR_1 / 2 + ... + VR_9 / 2^9 + residue / 2^9) / LSB, where VR_k is the
+reference that PH5 of cycle k subtracts (C1's free plate on vrefp for sw6, b1p, or on vrefm for sw7,
+b1n) and the residue is outp - outm 1 ns before the end of the last PHC.
 """
 
 import argparse
@@ -13,8 +20,15 @@ import os
 import pathlib
 import sys
 
+import bisect
+
+import wrdata
+
 LSB = 0.8 / 1024
 BITS = 10
+PERIOD = 50e-9
+VREF = 0.4
+CYCLES = 9
 
 
 class CodeError(Exception):
@@ -26,22 +40,7 @@ def ideal_code(vid):
 
 
 def read_levels(path):
-    columns = 2 * (BITS + 1)
-    rows = []
-    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != columns:
-            raise CodeError(f"{path}:{number}: expected {columns} columns, got {len(words)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError as error:
-            raise CodeError(f"{path}:{number}: {error}") from None
-        rows.append((values[0], values[1::2]))
-    if not rows:
-        raise CodeError(f"{path}: empty")
-    return rows
+    return [(row[0], row[1:]) for row in wrdata.read(path, BITS + 1, error=CodeError)]
 
 
 def read_code(rows, supply, conversion=1):
@@ -58,6 +57,50 @@ def read_code(rows, supply, conversion=1):
     if any(abs(level - high) < 0.3 * supply for level in levels):
         raise CodeError(f"a code bit is not at a logic level: {levels}")
     return sum(1 << bit for bit, level in enumerate(levels) if level > high)
+
+
+def read_decisions(path):
+    return wrdata.read(path, 6, error=CodeError)
+
+
+def value_at(rows, column, time):
+    index = bisect.bisect_left([row[0] for row in rows], time)
+    if index == 0 or index == len(rows):
+        raise CodeError(f"{time:.4g} s lies outside the run")
+    before, after = rows[index - 1], rows[index]
+    share = (time - before[0]) / (after[0] - before[0])
+    return before[column] + share * (after[column] - before[column])
+
+
+def crossings(rows, column, high):
+    """Times at which the column rises through the level high."""
+    times = []
+    for before, after in zip(rows, rows[1:]):
+        if before[column] < high <= after[column]:
+            times.append(before[0] + (high - before[column]) * (after[0] - before[0]) / (after[column] - before[column]))
+    return times
+
+
+def level(rows, supply):
+    high = supply / 2
+    edges = crossings(rows, 1, high)
+    busy = crossings(rows, 2, high)
+    if not busy:
+        raise CodeError("busy never rises, so no conversion began")
+    first = max((index for index, edge in enumerate(edges) if edge < busy[0]), default=None)
+    if first is None or first + 3 + 9 * CYCLES >= len(edges):
+        raise CodeError("the run holds no whole conversion")
+    estimate, weight = 0.0, 1.0
+    for cycle in range(CYCLES):
+        middle = edges[first + 4 + 9 * cycle] + PERIOD / 2
+        positive, negative = (value_at(rows, column, middle) > high for column in (3, 4))
+        if positive and negative:
+            raise CodeError(f"PH5 of cycle {cycle + 1} puts C1 on both references")
+        weight /= 2
+        estimate += weight * VREF * (positive - negative)
+    end = edges[first + 3 + 9 * CYCLES] - 1e-9
+    estimate += weight * (value_at(rows, 5, end) - value_at(rows, 6, end))
+    return 511.75 + estimate / LSB
 
 
 def main():

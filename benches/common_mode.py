@@ -13,6 +13,8 @@ import os
 import pathlib
 import sys
 
+import wrdata
+
 COLUMNS = 7
 
 
@@ -21,21 +23,7 @@ class CommonModeError(Exception):
 
 
 def read_columns(path):
-    rows = []
-    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * COLUMNS:
-            raise CommonModeError(f"{path}:{number}: expected {2 * COLUMNS} columns, got {len(words)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError as error:
-            raise CommonModeError(f"{path}:{number}: {error}") from None
-        rows.append([values[0], *values[1::2]])
-    if not rows:
-        raise CommonModeError(f"{path}: empty")
-    return rows
+    return wrdata.read(path, COLUMNS, error=CommonModeError)
 
 
 def rising_edges(rows, high):

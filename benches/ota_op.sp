@@ -5,20 +5,22 @@ hemcyc ota_op: Vds - Vdsat of every amp and bias device in the PH3 hold network
 .include $ROOT/benches/levels.inc
 .include $ROOT/tests/cases/pixel_sf.sp
 
-* supplies and clock
+* supplies
 vdda vdda0 0 {vdd}
 rdda vdda0 vdda 0.5
 vddd vddd0 0 {vdd}
 rddd vddd0 vddd 0.5
 iref vdda ibias 5u
 xpix vinp vinm vcm pixel_sf
-vck ck 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
-rck ck clk 50
+.param clk_first=25n
+* tap1 and tap2 from the array's edge, at the same delays at every corner
+.include $ROOT/build/benches/taps.inc
+btap2 tap2 0 v={vdd}*v(tap2_unit)
 
 * the column around amp
 xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
 xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb vcmfb vcmfb vdda 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
 xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
 vcmpen cmp_en 0 0
 

@@ -16,15 +16,16 @@ vamp vdda vdda_amp 0
 iref vdda_amp ibias 5u
 xpix vinp vinm vcm pixel_sf
 
-* clock, low while the ac runs
-vck ck 0 pulse(0 1 25n 0.2n 0.2n 24.8n 50n)
-bck ck1 0 v=v(ck)*v(ctl)*vdd
-rck ck1 clk 50
+* clock edges at 25 ns and every 50 ns after, low while the ac runs
+.param clk_first=25n
+* tap1 and tap2 from the array's edge, at the same delays at every corner
+.include $ROOT/build/benches/taps.inc
+btap2 tap2 0 v=v(tap2_unit)*v(ctl)*vdd
 
 * the column around amp
 xbias ibias vcmi vcasn vcasp vbcm vdda_amp 0 bias
 xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda_amp 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
 xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
 vcmpen cmp_en 0 0
 

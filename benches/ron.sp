@@ -3,11 +3,10 @@ ron: on-resistance and junction load of the switches of swnet, in place
 * capacitor plates behind open switches have no dc path, so every node gets 1 TOhm to ground
 .option rshunt=1e12
 
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
-vclk clk 0 0
 vrf rf 0 0
 vsignal signal 0 0.6
 vinp vinp signal 0.5m

@@ -12,29 +12,16 @@ import math
 import pathlib
 import sys
 
+import wrdata
+
 
 class LoopError(Exception):
     pass
 
 
 def read_run(path):
-    rows = []
-    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 6:
-            raise LoopError(f"{path}:{number}: expected 6 columns, got {len(words)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError as error:
-            raise LoopError(f"{path}:{number}: {error}") from None
-        if values[3] != values[0]:
-            raise LoopError(f"{path}:{number}: the two vectors disagree in frequency")
-        rows.append((values[0], complex(values[1], values[2]), complex(values[4], values[5])))
-    if len(rows) < 2:
-        raise LoopError(f"{path}: no sweep")
-    return rows
+    rows = wrdata.read(path, 2, values_per_vector=2, least_rows=2, error=LoopError)
+    return [(row[0], complex(row[1], row[2]), complex(row[3], row[4])) for row in rows]
 
 
 def return_ratio(run1, run2):

@@ -15,7 +15,7 @@ xn d gn s vss sg13_lv_nmos w=8u l=0.13u ng=2 ad={8u*0.19u} pd={8u+2*0.38u} as={8
 xp d gp s vdda sg13_lv_pmos w=12u l=0.13u ng=2 ad={12u*0.19u} pd={12u+2*0.38u} as={12u*0.34u} ps={2*(12u+0.68u)} $ 0.55 kOhm at vrefp, 2.9 kOhm worst case at ss_cold
 .ends
 
-.subckt swnet xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd vss
+.subckt swnet xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd vss
 
 * capacitors, p side
 xc1_p c1_sum_p c1_free_p cap_cmim w=14.1u l=14.1u $ 300 fF for kT/C
@@ -146,10 +146,6 @@ xq2z_m r2_free_m vcm gn_q2z gp_q2z vdda vss tg_plate
 * output short, on xr's gates since no free plate meets the outputs in a reset phase
 xshort outp outm gn_xr gp_xr vdda vss tg_output
 
-* delay line
-xtap1 tap1 clk vddd vss sg13g2_dlygate4sd3_1 $ 0.38 ns at ff_hot, so the free plates open at least 0.3 ns after the summing plates
-xtap2 tap2 tap1 vddd vss sg13g2_dlygate4sd3_1
-
 * summing-plate drivers, inv_1 for two 3u gates
 xoff_xr gp_xr sw0 vddd vss sg13g2_inv_4 $ gp_xr and gn_xr also drive the output short's 24u and 16u
 xon_xr gn_xr gp_xr vddd vss sg13g2_inv_4
@@ -276,7 +272,5 @@ cw_gn_q2z gn_q2z vss 8f
 cw_gp_q2z gp_q2z vss 8f
 cw_rs rs vss 5f
 cw_rsb rsb vss 5f
-cw_tap1 tap1 vss 10f
-cw_tap2 tap2 vss 10f
 
 .ends

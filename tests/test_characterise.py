@@ -8,6 +8,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 import phase_pwl  # noqa: E402
 
@@ -85,7 +86,7 @@ def test_deck_with_one_of_the_two_includes_fails():
 
 @pytest.mark.parametrize("name", ["char_gain", "char_caps", "char_column"])
 def test_decks_include_the_corner_and_no_circuit(name):
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    lines = (ROOT / "model" / f"{name}.sp").read_text().splitlines()
     assert lines[1:3] == [".include $SIGNOFF_HEADER", ".include $SIGNOFF_NETLIST"]
     assert not [line for line in lines if re.match(r"\.include .*circuit/", line)]
     assert "set num_threads=1" in lines
@@ -93,7 +94,7 @@ def test_decks_include_the_corner_and_no_circuit(name):
 
 
 def test_column_words_follow_the_phase_table():
-    deck = (ROOT / "benches" / "char_column.sp").read_text()
+    deck = (ROOT / "model" / "char_column.sp").read_text()
     networks = re.search(r"set networks = \( ([^)]*) \)", deck).group(1).split()
     low = [int(word) for word in re.search(r"set wlo = \( ([^)]*) \)", deck).group(1).split()]
     high = [int(word) for word in re.search(r"set whi = \( ([^)]*) \)", deck).group(1).split()]
@@ -102,7 +103,7 @@ def test_column_words_follow_the_phase_table():
 
 
 def test_gain_targets_span_the_required_grid():
-    targets = characterise.deck_targets((ROOT / "benches" / "char_gain.sp").read_text())
+    targets = characterise.deck_targets((ROOT / "model" / "char_gain.sp").read_text())
     assert targets[0] <= -0.6 and targets[-1] >= 0.6
     assert max(b - a for a, b in zip(targets, targets[1:])) <= 0.1 + 1e-9
 
@@ -330,11 +331,11 @@ def test_every_line_ends_in_a_number():
 
 # run without a corner
 
-def test_missing_environment_fails(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP"):
+def test_missing_environment_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(Error, match="not set"):
-        characterise.characterise()
+        characterise.characterise(tmp_path)
 
 
 # runs through a stand-in for ngspice
@@ -349,7 +350,7 @@ def fake_ngspice(folder, monkeypatch, output, status):
 
 def test_deck_run_returns_its_log(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "err_hi_mv = -2.5\nerr_lo_mv = 2.5", 0)
-    log, _ = characterise.run_deck("cmp_thr", tmp_path, "/h", "/n")
+    log, _ = characterise.run_deck(ROOT / "benches" / "cmp_thr.sp", tmp_path, "/h", "/n")
     assert characterise.figures_of("cmp_thr", log, ["err_hi_mv", "err_lo_mv"]) == {"err_hi_mv": -2.5,
                                                                                    "err_lo_mv": 2.5}
     assert ".include /h" in (tmp_path / "cmp_thr.sp").read_text()
@@ -358,11 +359,11 @@ def test_deck_run_returns_its_log(tmp_path, monkeypatch):
 def test_non_zero_exit_names_the_deck(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "Error: Could not find include file char.inc", 1)
     with pytest.raises(Error, match="char_column: ngspice exited with 1: Error: Could not find include"):
-        characterise.run_deck("char_column", tmp_path, "/h", "/n")
+        characterise.run_deck(ROOT / "model" / "char_column.sp", tmp_path, "/h", "/n")
 
 
 def test_error_line_with_a_zero_exit_names_the_deck(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "Error: measure  held_phc  find(AT) : out of interval\nheld_phc_v = ", 0)
-    log, _ = characterise.run_deck("char_column", tmp_path, "/h", "/n")
+    log, _ = characterise.run_deck(ROOT / "model" / "char_column.sp", tmp_path, "/h", "/n")
     with pytest.raises(Error, match="char_column: ngspice: Error: measure"):
         characterise.figures_of("char_column", log, ["held_phc_v"])

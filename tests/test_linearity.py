@@ -6,7 +6,7 @@ import sys
 import numpy
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
 import linearity  # noqa: E402
 
 FIGURES = ("dnl_lsb", "dnl_code", "missing_codes", "inl_lsb", "sndr_db", "sfdr_db", "enob_bits")

@@ -27,7 +27,7 @@ def test_phase_table_matches_the_documentation():
 
 
 def test_phase_table_matches_the_controller_testbench():
-    text = (ROOT / "tests" / "ctrl_seq_tb.sv").read_text()
+    text = (ROOT / "rtl" / "ctrl_seq_tb.sv").read_text()
     rows = re.findall(r'^\s*"([a-zA-Z0-9() ]+)",?$', re.search(r"phase_table \[0:12\] = '\{(.*?)\};", text, re.S).group(1), re.M)
     assert rows == [closed.replace("@", "(VR)") for closed in phase_pwl.PHASES.values()]
 
@@ -53,7 +53,7 @@ def test_unknown_phase_fails():
 
 def test_no_bench_types_its_own_word():
     """ron is a dc sweep with static switch settings, so it has no edge to order."""
-    for deck in sorted((ROOT / "benches").glob("*.sp")):
+    for deck in sorted([*(ROOT / "benches").glob("*.sp"), *(ROOT / "model").glob("*.sp")]):
         if deck.name == "ron.sp":
             continue
         text = deck.read_text()
@@ -63,7 +63,7 @@ def test_no_bench_types_its_own_word():
 
 def test_bench_includes_have_make_rules():
     makefile = (ROOT / "Makefile").read_text()
-    for deck in sorted((ROOT / "benches").glob("*.sp")):
+    for deck in sorted([*(ROOT / "benches").glob("*.sp"), *(ROOT / "model").glob("*.sp")]):
         for include in re.findall(r"^\.include \$ROOT/build/benches/(\S+)", deck.read_text(), re.M):
             assert f"$(BUILD)/benches/{include}:" in makefile, (deck.name, include)
     rule = re.search(r"^\$\(BUILD\)/benches/settle.inc:.*\n((?:\t.*\n)+)", makefile, re.M).group(1)

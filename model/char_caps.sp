@@ -14,12 +14,11 @@ vddd vddd0 0 {vdd}
 rddd vddd0 vddd 0.5
 iref vdda ibias 5u
 xpix vinp vinm vcm pixel_sf
-vclk clk 0 0
 
 * the column with every switch open, no comparator since the outputs are held
 xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
 xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo cmfbi vdda 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
 
 * amp at rest through the servos of the gain bench, x and the outputs at ac ground through 1 F,
 * x through its current meter

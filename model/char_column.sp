@@ -2,26 +2,30 @@ hemcyc char_column: zero-input cycle of the column, then loop crossing and outpu
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param vcmi=0.45
-.csparam supply={vdd}
+.param vcmi=0.45 noise=1
+.csparam supply={vdd} run_noise={noise}
 .include $ROOT/build/benches/char.inc
 .include $ROOT/benches/levels.inc
 .include $ROOT/tests/cases/pixel_sf.sp
 
-* supplies, clock and a zero input
+* supplies and a zero input
 vdda vdda0 0 {vdd}
 rdda vdda0 vdda 0.5
 vddd vddd0 0 {vdd}
 rddd vddd0 vddd 0.5
 iref vdda ibias 5u
 xpix vinp vinm vcm pixel_sf vid=0
-vck ck 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
-rck ck clk 50
+* the clock, a time reference for the common-mode measurement only
+vclk clk 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+.param clk_first=25n
+* tap1 and tap2 from the array's edge, at the same delays at every corner
+.include $ROOT/build/benches/taps.inc
+btap2 tap2 0 v={vdd}*v(tap2_unit)
 
 * the column around amp
 xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
 xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm clk tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
 xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
 
 * differential tian probe, idle in the transient
@@ -73,8 +77,9 @@ set num_threads=1
 rusage time
 
 * idle, ph1 to ph4, ph5 and ph6 with vr = 0, ph7 to phc, each read 1 ns before its end
-save v(outp) v(outm) v(xp) v(cmi) v(vbcm)
+save v(outp) v(outm) v(xp) v(xm) v(cmi) v(vbcm) v(clk) v(sw0) v(vcm)
 tran 1n 675n
+wrdata cm.txt v(clk) v(sw0) v(vcm) v(outp) v(outm) v(xp) v(xm)
 let vd = v(outp)-v(outm)
 let cm = (v(outp)+v(outm))/2
 meas tran held_ph2 find vd at=174n
@@ -143,10 +148,12 @@ foreach index 1 2 3 4 5 6 7 8
   alter ipm acmag = 0
   delete all
 
-  * output noise
-  noise v(outp,outm) vhx dec 20 1k 10g
-  let total = onoise_total
-  echo "noise_{$network}_v = $&total"
+  * output noise, where the run's figures use it
+  if run_noise > 0.5
+    noise v(outp,outm) vhx dec 20 1k 10g
+    let total = onoise_total
+    echo "noise_{$network}_v = $&total"
+  end
   destroy all
   rusage time
 end

@@ -1,6 +1,6 @@
 """Parameters of the column's real-number model, from block simulations at the sign-off corner.
 
-Run inside a sign-off command bench: python3 benches/characterise.py PARAMETER_FILE
+Run inside a sign-off command bench: python3 model/characterise.py PARAMETER_FILE
 """
 
 import math
@@ -11,10 +11,12 @@ import resource
 import subprocess
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import common_mode  # noqa: E402
 import tian  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
 BENCHES = ROOT / "benches"
 PIXEL = ROOT / "tests" / "cases" / "pixel_sf.sp"
 
@@ -97,12 +99,42 @@ def fill(text, header, netlist):
     return filled.replace("$ROOT", str(ROOT))
 
 
-def run_deck(name, folder, header, netlist):
-    """Run benches/NAME.sp in the run folder; returns its log and the CPU seconds that it took."""
-    source = BENCHES / f"{name}.sp"
+def local_includes(text, folder):
+    """The deck with each include that names the project's root inside it replaced by a filled-in
+    copy in the run folder, as signoff does for a plain deck."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and pathlib.Path(words[1]).is_file():
+            included = pathlib.Path(words[1]).read_text()
+            if "$ROOT" in included:
+                copy = folder / pathlib.Path(words[1]).name
+                copy.write_text(included.replace("$ROOT", str(ROOT)))
+                line = f".include {copy.name}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def with_parameters(text, parameters):
+    """The deck with .param lines before its .end, which override the deck's own values."""
+    if not parameters:
+        return text
+    head, end = text.rsplit(".end", 1) if ".end" in text else (text, None)
+    if end is None or end.strip():
+        raise CharacteriseError("the deck does not end with .end")
+    lines = [f".param {name}={value}" for name, value in parameters.items()]
+    return head + "\n".join(lines) + "\n.end\n"
+
+
+def run_deck(source, folder, header, netlist, parameters=None):
+    """Run the deck SOURCE in the run folder, with the corner and cells filled in and PARAMETERS set;
+    returns its log and the CPU seconds that it took."""
+    source = pathlib.Path(source)
+    name = source.stem
     try:
-        deck = folder / f"{name}.sp"
-        deck.write_text(fill(source.read_text(), header, netlist))
+        deck = folder / source.name
+        text = local_includes(fill(source.read_text(), header, netlist), folder)
+        deck.write_text(with_parameters(text, parameters))
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(folder / f"{name}.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -275,7 +307,7 @@ def format_parameters(parameters, comment):
 # the corner's run
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise CharacteriseError(f"not set: {' '.join(missing)}")
@@ -286,33 +318,45 @@ def environment():
     return temperature
 
 
-def characterise():
+def characterise(folder, noise=True):
+    """The parameter file's text, the CPU seconds of each deck, and the column's worst common-mode
+    error in the hold phases of the zero-input transient (mV). The decks run in FOLDER. Without
+    noise, the hold networks' .noise is not run and the file gives their noise as zero."""
     temperature = environment()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     rsf, ccol = pixel_model()
     seconds = {}
 
-    def simulate(name, names):
-        log, seconds[name] = run_deck(name, folder, header, netlist)
-        return figures_of(name, log, names)
+    def simulate(source, names, parameters=None):
+        log, seconds[source.stem] = run_deck(source, folder, header, netlist, parameters)
+        return figures_of(source.stem, log, names)
 
-    targets = deck_targets((BENCHES / "char_gain.sp").read_text())
-    gain = simulate("char_gain", gain_names(len(targets)))
+    targets = deck_targets((MODEL / "char_gain.sp").read_text())
+    gain = simulate(MODEL / "char_gain.sp", gain_names(len(targets)))
     rows, swing = select_gain(gain_points(gain, targets))
 
-    caps = capacitances(simulate("char_caps", capacitor_names()))
+    caps = capacitances(simulate(MODEL / "char_caps.sp", capacitor_names()))
 
-    threshold_hi, threshold_lo = thresholds(simulate("cmp_thr", ["err_hi_mv", "err_lo_mv"]))
+    threshold_hi, threshold_lo = thresholds(simulate(BENCHES / "cmp_thr.sp", ["err_hi_mv", "err_lo_mv"]))
 
-    for stale in folder.glob("loop_*.txt"):
-        stale.unlink()
-    column = simulate("char_column", ["held_ph2_v", "held_ph3_v", "held_phc_v"]
-                      + [f"noise_{network}_v" for network in NETWORKS])
-    noise = {network: column[f"noise_{network}_v"] for network in NETWORKS}
-    if any(value <= 0 for value in noise.values()):
-        raise CharacteriseError(f"char_column: output noise is not positive: {noise}")
+    for stale in [*folder.glob("loop_*.txt"), folder / "cm.txt"]:
+        stale.unlink(missing_ok=True)
+    noise_names = [f"noise_{network}_v" for network in NETWORKS] if noise else []
+    column = simulate(MODEL / "char_column.sp", ["held_ph2_v", "held_ph3_v", "held_phc_v"] + noise_names,
+                      {"noise": int(noise)})
+    if noise:
+        output_noise = {network: column[f"noise_{network}_v"] for network in NETWORKS}
+        if any(value <= 0 for value in output_noise.values()):
+            raise CharacteriseError(f"char_column: output noise is not positive: {output_noise}")
+    else:
+        output_noise = {network: 0.0 for network in NETWORKS}
     residue_ph3, residue_cycle = residues(column)
+    try:
+        cm_err_mv = common_mode.common_mode(common_mode.read_columns(folder / "cm.txt"),
+                                            float(os.environ["SIGNOFF_VDD"]))[0]
+    except (OSError, KeyError, ValueError, common_mode.CommonModeError) as error:
+        raise CharacteriseError(f"char_column: common mode: {error}") from None
 
     parameters = {
         "temp_c": temperature,
@@ -325,20 +369,20 @@ def characterise():
         "caps": caps,
         "threshold_hi": threshold_hi,
         "threshold_lo": threshold_lo,
-        "noise": noise,
+        "noise": output_noise,
         "rsf": rsf,
         "ccol": ccol,
     }
     sample = f"seed {os.environ['SIGNOFF_SEED']}" if os.environ.get("SIGNOFF_SEED") else "nominal"
     comment = f"hemcyc column at {os.environ['SIGNOFF_CORNER']}, {os.environ.get('SIGNOFF_VDD', '?')} V, " \
-              f"{number(temperature)} C, {sample}"
-    return format_parameters(parameters, comment), seconds
+              f"{number(temperature)} C, {sample}" + ("" if noise else ", noise not characterised")
+    return format_parameters(parameters, comment), seconds, cm_err_mv
 
 
 def main(arguments):
     if len(arguments) != 1:
         raise CharacteriseError("usage: characterise.py PARAMETER_FILE")
-    text, seconds = characterise()
+    text, seconds, _ = characterise(pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve())
     pathlib.Path(arguments[0]).write_text(text)
     for name, value in seconds.items():
         print(f"cpu_{name}_s = {value:.1f}")
