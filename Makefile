@@ -148,12 +148,22 @@ record-inject: benches
 	signoff sim $(BUILD)/record/inject.toml inject --corner ff_hot --out $(BUILD)/signoff/inject.ff_hot
 	signoff sim $(BUILD)/record/inject.toml inject --corner ss_cold --out $(BUILD)/signoff/inject.ss_cold
 
-# CPU time of one whole-column conversion (adc_dc at tt, vid = 0), from ngspice's rusage
-.PHONY: record-cpu
+# CPU time of one whole-column conversion (adc_dc at tt, vid = 0): ngspice's profile of the transistor
+# run, and the bench's own CPU figures
+.PHONY: record-cpu record-taps-ends
 
-record-cpu: cosim benches
+record-cpu: cosim model benches
 	signoff sim signoff/hemcyc.toml adc_dc --corner tt --at vid=0
-	grep -h "Total analysis time\|Total elapsed time" build/signoff/hemcyc.sim.adc_dc/spec/adc_dc/tt*/run.log
+	grep -h "Total analysis time\|timepoints\|Total iterations\|Transient load time" \
+		build/signoff/hemcyc.sim.adc_dc/spec/adc_dc/tt*/transistor/adc_dc.log
+	grep -h "^cpu_" build/signoff/hemcyc.sim.adc_dc/spec/adc_dc/tt*/command.log
+
+# the column at each end of its timing requirement on tap1 and tap2: late taps at ss_cold, early at ff_hot
+record-taps-ends: cosim model benches
+	signoff sim signoff/hemcyc.toml adc_dc --corner ss_cold --at vid=0.32 --at tap1_delay=0.6n \
+		--at tap2_delay=1.2n --out $(BUILD)/record/taps_late
+	signoff sim signoff/hemcyc.toml adc_dc --corner ff_hot --at vid=0.32 --at tap1_delay=0.3n \
+		--at tap2_delay=0.6n --out $(BUILD)/record/taps_early
 
 # operating point and crossing corners, outside CI
 .PHONY: record-op record-crossings

@@ -51,7 +51,7 @@ save v(valid) v(busy) v(sw6) v(sw7) code0 code1 code2 code3 code4 code5 code6 co
 * the controller drives no switch before its first clock edge, so there is no operating point
 * to find: the run starts from empty nodes and the reset and the count settle the bias and cmfb
 tran 1n 5.16u uic
-rusage time
+rusage all
 meas tran tbusy when v(busy)=0.6 rise=1
 meas tran tvalid when v(valid)=0.6 rise=1
 meas tran iavdd avg i(vdda) from=$&tbusy to=$&tvalid

@@ -367,3 +367,26 @@ def test_error_line_with_a_zero_exit_names_the_deck(tmp_path, monkeypatch):
     log, _ = characterise.run_deck(ROOT / "model" / "char_column.sp", tmp_path, "/h", "/n")
     with pytest.raises(Error, match="char_column: ngspice: Error: measure"):
         characterise.figures_of("char_column", log, ["held_phc_v"])
+
+
+def test_include_that_names_the_root_gets_a_filled_copy(tmp_path):
+    inner = tmp_path / "inner.sp"
+    inner.write_text("a model=\"$ROOT/build/x.so\"\n")
+    plain = tmp_path / "plain.sp"
+    plain.write_text("r1 a b 1\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = characterise.local_includes(f"title\n.include {inner}\n.include {plain}\n.end\n", run)
+    assert text.splitlines()[1:3] == [".include inner.sp", f".include {plain}"]
+    assert (run / "inner.sp").read_text() == f"a model=\"{characterise.ROOT}/build/x.so\"\n"
+
+
+def test_parameters_go_before_the_end():
+    text = characterise.with_parameters("title\n.param vid=0\n.end\n", {"vid": 0.32, "noise": 0})
+    assert text.splitlines()[-3:] == [".param vid=0.32", ".param noise=0", ".end"]
+    assert characterise.with_parameters("title\n.end\n", None) == "title\n.end\n"
+
+
+def test_parameters_need_a_deck_that_ends():
+    with pytest.raises(Error, match="end with .end"):
+        characterise.with_parameters("title\n.end\nr1 a b 1\n", {"vid": 0})

@@ -18,9 +18,10 @@ gives two decisions per cycle, and the controller combines them as B1 + (B0 >> 1
            Ccol  ===      |  xp/xm               ^ outp/outm          |
                           v                      |                    v
  vcm vcmi vrefp vrefm -> [ amp ] class-AB OTA with FVF bias + SC CMFB   [ cmp15 ] two latches -> h, l
- ibias (5 uA) -------> [ bias ] mirror, cascode levels, vbcm replica                |
-                          ^ sw[31:0], rf, cmp_en   | tap1, tap2 (delay line)        v
- clk, rst_n, start,    hemcyc_ctrl (SystemVerilog, in ngspice through d_cosim and Verilator)
+ ibias (5 uA) -------> [ bias ] mirror, cascode levels, vbcm replica                |  <- tap2
+                          ^ sw[31:0], rf, cmp_en                                  v
+ clk, tap1, tap2,      hemcyc_ctrl (SystemVerilog, in ngspice through d_cosim and Verilator)
+ rst_n, start,
  cal_req ------------> phase sequencer | combination | offset register -> code[9:0], valid, busy
 ```
 
@@ -85,6 +86,7 @@ the script draws (`make layout-png` copies it).
 | vinp, vinm | input | vcm +/- vid/2, vid from -0.4 to 0.4 V |
 | vcm, vcmi, vrefp, vrefm | input | 0.6, 0.45, 0.8, 0.4 V |
 | ibias | input | 5 uA into the bias mirror |
+| tap1, tap2 | input | vddd logic, delayed copies of clk made once at the array's edge (circuit/taps.sp, two kit delay cells) and routed with it; tap1's rising edge 0.3 to 0.6 ns after clk's, tap2's 0.3 to 0.6 ns after tap1's, falling edges likewise |
 | clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz; after rst_n rises the column counts 16 clocks before busy can rise, and a start or cal_req that comes during the count is held until it ends; cal_req starts the calibration (16 conversions of the shorted input) |
 | code[9:0], valid, busy | output | vddd logic; code is offset binary, valid for one clock after the last PHC |
 
@@ -100,7 +102,7 @@ On a fresh machine of this kind (it carries ngspice 45 with d_cosim, Verilator, 
 IHP SG13G2 PDK under $PDK_ROOT and signoff), the main job builds the controller and converts
 -0.32, 0 and +0.32 V at tt, printing each code:
 
-    make cosim benches layout && signoff sim -j 3 signoff/hemcyc.toml adc_dc --corner tt --at vid=-0.32,0,0.32
+    make cosim model benches layout && signoff sim -j 3 signoff/hemcyc.toml adc_dc --corner tt --at vid=-0.32,0,0.32
 
 The real-number model (model/hemcyc_model.sv) is built with Verilator around the controller by
 `make model`. Its command benches characterise the blocks at the run's corner and then run it, for
