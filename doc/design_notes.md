@@ -285,6 +285,24 @@ The measurement is now checked against a known offset: tests/test_ota_offset.py 
 shift, on the network with the new drivers). That showed a noise gain of 2.21 where the deck
 divided by 2.1, and the deck now divides by 2.2.
 
+**CMFB node at the operating point.** ota_offset's operating point falls in a reset phase of the
+refresh, where the CMFB node meets only capacitors, so rshunt set its level: 0.30 V at 1e12 and
+0.03 V at 1e10, with the output common mode at 1.06 to 1.14 V, and the one refresh before PH2
+brought it down only to 0.84 to 0.91 V at 1e12. Between the two values of rshunt a sample's offset
+moved by up to 1.34 mV (0.58 mV rms over 30 samples). The bench now holds the node with the slow
+servo of the column's characterisation at vbcm plus the output's common-mode error, the fixed point
+of the refresh, which puts the output common mode at 0.58 to 0.70 V as in the characterisation, and
+rshunt moves no sample by more than 1.1 uV. The sigma over 30 samples at tt is 3.92 mV before and
+after (`signoff sim signoff/hemcyc.toml ota_offset --corner tt --samples 30 -j 2`); scratch copies
+at rshunt = 1e10 give 3.83 mV before and 3.92 mV after. For the same seeds the characterisation's
+PH2 output agrees with the bench's within 33 uV, and its offsets are 3.8 % larger (sigma 4.07 mV,
+`signoff sim signoff/hemcyc.toml model_offset --corner tt --samples 30 -j 2`) only because it
+divides by (C1 + Cc + Cx) / C1 = 2.117 where the bench divides by 2.2. The characterisation takes
+Cx as 35 fF from X driven on one side. Driven differentially, X holds 17 fF more, because each input
+also drives the input device whose source follows the other input, and in PH2 C1's summing node
+adds 5.5 fF (a scratch copy of the capacitor deck, seed 1). That makes 2.19, and the planted +-4 mV
+of tests/test_ota_offset.py reads back 99.5 % through 2.2, so the bench keeps its divisor.
+
 ## Back-to-back conversions
 
 An over-range input of +0.41 V followed at once by 0 V gives 513 for the second conversion,
