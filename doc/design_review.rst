@@ -11,7 +11,9 @@ R11 to R14 come from the waveforms of the first landed column and a clean clone'
 R19 from reading the repairs proposed for them. R20 to R27 come from a second reading of the
 repaired plan (driver timing, CMFB refresh and start-up, the precharge of CR1 and CR2), worked
 by hand and with small scratch runs of the latch reset and of the static common-mode balance,
-before the repairs were built.
+before the repairs were built. R29 to R31 come from a reading after the real-number model landed.
+They were seen in a clean clone's CI of the column with the extracted amp and the model, in scratch
+runs of adc_dc's deck, and in model ramps on the parameter files of the 30 mismatch samples.
 
 R28 comes from a reading of the OTA's change when amp was drawn (feedback devices of the FVF at
 1.2/0.3 um, the extracted amp in every bench, two antiparallel load capacitors between the
@@ -41,7 +43,8 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - C2 tracks the input through PH1 and PH2. C1 keeps one clock, because its sample enters
        only through 1/(A+2). The model includes the input path.
      - ``sampling`` bench (project row, 0.5 LSB, every corner)
-     - open: 0.93 LSB at tt, 1.34 LSB at ss_cold
+     - met: 0.36 LSB worst at ff_hot and 0.27 LSB at tt, against 0.5 LSB (sampling on the
+       schematic, CI of ce60af3)
    * - R2
      - serious
      - Phase margin was to be measured in PHC (feedback factor 0.4). PH3 and PH9 have 0.74, and
@@ -49,7 +52,8 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - Reset phases close no loop (X at vcmi, outputs shorted). ``ota_pm`` measures the
        differential and common-mode loops with a Tian probe in every phase's network.
      - ``ota_pm`` (phase_margin row, and the project's phase_margin_light row)
-     - met on the schematic, 76 degrees least; the extracted OTA is not drawn yet
+     - met on the extracted amp in the CI of ce60af3 (ota_pm). PH3 and PH9 keep 68.2 degrees at
+       least (PH9 at ff_hot), and the lighter networks 61.0 degrees (PH8 at ss_cold).
    * - R3
      - serious
      - With the OTA input at vcm = 0.6 V the input pair and its flipped voltage followers have no
@@ -58,7 +62,11 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        pair. The followers' feedback devices are small and not mirrored, which widens the range
        of vcmi that serves every corner, and vcmi is 0.45 V.
      - operating point of amp at ss_cold and ff_hot; the Ron sweep of the switches (``make record-ron``)
-     - open: ``ota_op`` prints every device's Vds - Vdsat; at ss_cold the FVF feedback devices xmba and xmbb sit 167 mV into triode and their replica xrfb in the bias cell 88 mV, and every other device keeps at least 20 mV (make record-op)
+     - open, on the pending list as ota_headroom. The FVF feedback devices xmba and xmbb sit
+       90.4 mV into triode at ss_cold and the replica's xrfb 36.7 mV, and the replica's cascode
+       xrcn 91.1 mV at ff_hot (ota_op on the schematic, ``make record-op`` and runs at tt and
+       ff_hot on 0494901). Three recorded attempts found no width that holds both corners with
+       vcmi fixed (design notes, OTA).
    * - R4
      - serious
      - C3 and C4 were never reset, so an input over full scale left charge that entered the next
@@ -66,7 +74,10 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - C3 and C4 are emptied in every PH4.
      - recorded transistor run of +0.41 V then 0 V back to back, within 3 LSB (``make record-b2b``);
        the same case in the model (tests/test_model.py)
-     - done: second code 513 for 511 at tt on transistors; the model passes at +0.41 and -0.41 V
+     - done on the schematic: the second code is 513 for 511 at tt (adc_b2b, ``make record-b2b``
+       on 92d0f7d), and no run has been recorded since. The model passes at +0.41 and -0.41 V
+       (tests/test_model.py), and the back-to-back case of ctrl_tb around the model has no
+       failure (CI of ce60af3).
    * - R5
      - serious
      - Benches that froze one phase left X and the CMFB node floating, so the operating point was
@@ -76,14 +87,17 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        the open-loop point off the rails. Start-up compares the clocked supply current 2 us after
        a supply ramp with that 10 us after.
      - ``ota_pm`` prints the output common mode and the servo's shift of the CMFB node, and startup_pct
-     - done on the schematic: common mode 0.602 V, shift under 1 mV, start-up 100 %
+     - done: bias start-up is 100 % at tt, ss_cold and ff_hot on the extracted amp (ota_pm, CI
+       of ce60af3). The output common mode of 0.602 V and the servo's shift under 1 mV come from
+       the schematic (ota_pm, signoff sim) and have not been recorded with the extracted amp.
    * - R6
      - serious
      - A CMFB refresh bank meeting the outputs while C1, CR1 and CR2 sample kicks the residue by
        several LSB.
      - The refresh capacitors meet the outputs only in reset phases.
      - ``adc_dc`` at -0.32 and +0.32 V
-     - met on the schematic, 1 LSB at most
+     - met on the extracted amp: 1 LSB at most over nine conversions, with 102 and 920 at tt and
+       ss_cold and 102 and 921 at ff_hot for an ideal 102 and 921 (adc_dc, CI of ce60af3)
    * - R7
      - moderate
      - With Cu = 200 fF the kT/C events alone give 0.52 LSB rms at 85 C.
@@ -98,8 +112,10 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - The whole-column runs that the rows imply exceed the CI time at 5 minutes a run.
      - One whole-column run under 2 minutes on one thread, circuit faults on block rows, the pair
        at tt only.
-     - CPU time of ``adc_dc`` recorded in doc/design_notes.md
-     - over budget, see the design notes
+     - CPU time of ``adc_dc`` recorded in the design notes
+     - over budget: one conversion took 854 to 877 s of one thread with every core busy, against
+       2 minutes, and the whole CI took 61.3 minutes and 430 CPU-minutes (adc_dc and model_dc,
+       CI of ce60af3). R29 carries the next step.
    * - R9
      - moderate
      - The combination drops the l bit of the last decision, so that decision tolerates only
@@ -108,10 +124,12 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        the characterised thresholds.
      - ``cmp_thr``; ``model`` with the characterised thresholds; tests/test_model.py with both
        thresholds 49 and 55 mV off
-     - comparator at 24 mV worst (ss_cold). The model does not bear out the Vref/8: an error of the
-       last decision's threshold moves every transition alike, and 49 and 55 mV off in either
-       direction give DNL under 0.1 LSB with no missing code, so both cases pass (design notes,
-       real-number model)
+     - comparator at 21.0 mV worst, on the low threshold at ss_cold (15.9 mV on the high one),
+       within the 40 mV target (cmp_thr on the schematic, CI of ce60af3). The model does not bear
+       out the Vref/8. An error of the last decision's threshold moves every transition alike, and
+       49 and 55 mV off in either direction give DNL under 0.1 LSB with no missing code, so both
+       cases pass (design notes, real-number model). With the characterised thresholds the DNL
+       is 0.036 LSB at worst with no missing code (model, CI of ce60af3).
    * - R10
      - serious
      - The OTA is compensated by its load, so the fastest loop is where the feedback factor over
@@ -122,7 +140,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        too, and the common-mode loop in each of them and in a reset phase. Their least margin is
        the project's pm_light row at 55 degrees.
      - ``ota_pm``, figure pm_light_deg
-     - met on the schematic, 65 degrees least (PH8 at ff_hot); the case held, PH8 sits 11 degrees under PH9
+     - met on the extracted amp: 61.0 degrees least in the lighter networks (PH8 at ss_cold),
+       against 68.2 degrees in PH3 and PH9 (ota_pm, CI of ce60af3). The case held, as PH8 sets
+       the least margin of every network.
    * - R11
      - serious
      - The output common mode sat at 1.04 V after six reset clocks, 0.73 V through PHC and 0.657 V
@@ -134,7 +154,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        16 clocks before busy can rise.
      - ``cm_balance`` (static gap), ``adc_dc`` and ``ota_settle`` (cm_err_mv, X range), project row
        cm_error at 20 mV on every corner
-     - met on the schematic: 10.9 mV worst at ss_cold, 1.9 mV at tt (adc_dc, CI of e2ca98f); X stays within 0.418 to 0.455 V
+     - met on the extracted amp at the nominal sample: 14.1 mV worst at ss_cold, 4.3 mV at tt and
+       5.0 mV at ff_hot, with X within 0.417 to 0.457 V (adc_dc, CI of ce60af3). Under mismatch
+       the common mode is open, see R31.
    * - R12
      - serious
      - PHC's output fell from 397 to 226 mV within 3 ns as CR1 and CR2 joined it empty, and the loop
@@ -142,7 +164,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - CR1 and CR2 sample the output already in PH2 and PHB, so they see no switch move at the start
        of PH3 and PHC.
      - ``ota_settle`` (settling row, ss_cold)
-     - met on the schematic with R23's lever: 0.159 mV at ss_cold (ota_settle, signoff sim); 0.561 mV with the precharge alone
+     - met on the extracted amp: 0.116 mV at ss_cold against 0.2 mV (ota_settle, CI of ce60af3).
+       On the schematic the precharge alone gave 0.561 mV and R23's lever 0.159 mV (ota_settle,
+       signoff sim).
    * - R13
      - serious
      - One conversion took 951 to 971 s of one thread in the last CI, because 770 of about 940 MOS
@@ -150,7 +174,10 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - The gate pulse and 28 delay cells are gone. Each bit has two inverters and moves only when it
        changes, and one delay line gives the controller its two taps.
      - ``make record-cpu``
-     - 2022 s before, 616 to 625 s after at tt, ss_cold and ff_hot (adc_dc, run folder); still over the 2 minutes, see the design notes
+     - 2022 s before and 616 to 625 s after at tt, ss_cold and ff_hot on the schematic (adc_dc,
+       run folder). No run of ``make record-cpu`` has been recorded since the amp was drawn. In
+       the CI of ce60af3, with every core busy, a conversion took 854 to 877 s, still over the
+       2 minutes (see R29).
    * - R14
      - moderate
      - The phase table was typed in the RTL, its testbench, phase_pwl.py, the documentation and two
@@ -174,7 +201,8 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        about 0.75, and a reference taken from PHC held longer holds the same error.
      - ota_settle takes its reference from a run with PHB and PHC each held six clocks.
      - ``ota_settle`` (err_mv and phb_err_mv)
-     - done: PHB's part is 0.30 mV with the precharge alone and 0.048 mV with R23's lever (ss_cold)
+     - done: PHB's part is 0.042 mV at ss_cold on the extracted amp (ota_settle, CI of ce60af3),
+       against 0.30 mV with the precharge alone on the schematic
    * - R17
      - serious
      - Drivers that move only with their bit would never drop the CMFB refresh while xr stays closed
@@ -182,21 +210,30 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - The refresh has its own bit rf, which toggles every clock in idle and in the count and
        follows the reset phases in a conversion.
      - ``adc_dc`` (common mode at the end of the count and in the first hold phases)
-     - done: the common mode reaches the end of the count within about 10 mV of its steady value (adc_dc, tt)
+     - done in the hold phases: the common mode sits within 4.3 mV of vcm at tt and 14.1 mV at
+       ss_cold at the strobe and at the end of every hold phase after the count, the first ones
+       included (adc_dc, CI of ce60af3). adc_dc also prints cm_ph2_mv, the common mode at the end
+       of the first PH2 after the count, but no figure of it has been recorded. The earlier figure,
+       within about 10 mV of the steady value at the end of the count at tt, came from an adc_dc
+       run on the schematic that names no commit.
    * - R18
      - moderate
      - The comparator's evaluation 25 ns into PHC draws charge from the outputs, estimated at 13 mV
        of differential dip and 0.37 mV left at 50 ns at ss_cold.
      - Measured first. The latch inputs are isolated or the strobe moved only if it matters.
      - ``ota_settle`` (kick_mv: residue 49 ns into PHC with and without the strobe)
-     - refuted: the strobe moves the residue 49 ns into PHC by 0.004 mV at ss_cold, so nothing was changed
+     - refuted on the schematic: the strobe moves the residue 49 ns into PHC by 0.004 mV at
+       ss_cold (ota_settle), so nothing was changed. ota_settle prints kick_mv in every CI, but
+       no figure with the extracted amp has been recorded.
    * - R19
      - moderate
      - The latch thresholds follow the input common mode, estimated at 80 mV instead of 100 mV at
        0.657 V and 130 to 150 mV at 0.55 V (ss_cold).
      - The common mode is held within 20 mV by the cm_error row.
      - ``make record-cmp-cm`` (cmp_thr at vcm - 20 mV and vcm + 20 mV)
-     - recorded: at ss_cold with 30 samples the worst |mean| + 3 sigma is 26.4 mV (high) and 31.8 mV (low) at vcm + 20 mV, within the 50 mV of the last decision
+     - recorded: at ss_cold with 30 samples the worst \|mean\| + 3 sigma is 26.4 mV (high) and
+       31.8 mV (low) at vcm + 20 mV, within the 50 mV of the last decision (cmp_thr on the
+       schematic, ``make record-cmp-cm`` on e2ca98f)
    * - R20
      - serious
      - With the order given only by the controller, block benches that step every bit at one instant
@@ -212,7 +249,8 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        about 600 s a conversion, and a 32-clock count adds 1.6 us to every transient bench.
      - The count is 16 clocks. The CPU time of the new netlist is measured before CI is planned.
      - ``make record-cpu``; clean-clone CI time
-     - count at 16 clocks; CI of e2ca98f took 29.5 min wall and 166 CPU-minutes on 8 cores
+     - count at 16 clocks. The CI of ce60af3, with the extracted amp and the model's benches,
+       took 61.3 minutes and 430 CPU-minutes on 8 cores, over the 30-minute aim (see R29).
    * - R22
      - moderate
      - The gate voltage that the CM sinks need stood 27 to 38 mV above the old vbcm at five corners,
@@ -226,7 +264,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        0.3 mV after 49 ns and about 0.25 mV reaches PHC through Cc.
      - A speed lever with the precharge, chosen from the measured settling.
      - ``ota_settle`` at ss_cold
-     - done: output branch at 1.25 times its width and current, PHB crosses over at 29.5 MHz instead of 23.1 MHz at ss_cold (loop gain run), settling met
+     - done: output branch at 1.25 times its width and current, PHB crosses over at 29.5 MHz
+       instead of 23.1 MHz at ss_cold (loop gain of ota_pm's PHB network on the schematic, run
+       folder). Settling is met on the extracted amp at 0.116 mV (ota_settle, CI of ce60af3).
    * - R24
      - moderate
      - A start held through the count would meet cal_req only if cal_req were still high when the
@@ -240,7 +280,10 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        at ff_hot.
      - The strobe ends on tap2. Wire loads on the gate nets, the taps and the strobe.
      - ``record-inject`` (strobe end against the summing gate)
-     - done: the strobe ends 0.14 ns after the summing gates cross at ff_hot and 0.40 ns at ss_cold (inject, whose PWL word steps the summing plates about 0.2 ns later than the controller does)
+     - done on the schematic: the strobe ends 0.14 ns after the summing gates cross at ff_hot and
+       0.40 ns at ss_cold (inject, ``make record-inject`` on 92d0f7d, whose PWL word steps the
+       summing plates about 0.2 ns later than the controller does). No run has been recorded
+       since, and tap1 and tap2 now come from outside the column (R29).
    * - R26
      - moderate
      - The PH2 and PHB rows change while the RTL is compared with no other copy of the table.
@@ -252,7 +295,8 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - An unreset P register would leave the word unknown until the first tap2 edge.
      - P resets with W, and the testbench drives the taps.
      - ``ctrl_seq_tb`` (unknown outputs after reset)
-     - done: ctrl_seq_tb checks for unknown outputs after reset; the flow script is not built yet
+     - done: ctrl_seq_tb checks for unknown outputs after reset, and ctrl_reset finds none (CI of
+       ce60af3). The controller's flow script is not built yet.
    * - R28
      - minor
      - The open headroom item named only xmba and xmbb at ss_cold, while at ff_hot the least device
@@ -260,3 +304,38 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - The item names the replica's devices, with figures from a fresh ota_op run.
      - ``make record-op`` and ota_op at tt and ff_hot (schematic)
      - done: the item stays open with xmba -90.4 mV at ss_cold and xrcn -91.1 mV at ff_hot
+   * - R29
+     - serious
+     - A clean clone's CI took 64.4 minutes and 447 CPU-minutes on 8 cores, which is about 3.7
+       hours on 2 cores, past CI's limit of 120 minutes. adc_dc and model_dc converted the same
+       nine points twice, and the two kit delay cells of the taps took 43 % of a column run's
+       Newton iterations (185 s against 104 s of CPU with ideal taps, over the start-up count and
+       14 clocks).
+     - One DC bench, in which adc_dc converts each point on transistors and on the model, and
+       model_dc is removed. The tap delay line leaves the column, so tap1 and tap2 are inputs made
+       once at the array's edge by a taps block of its own, which has its own bench. Each
+       characterisation runs only what its figures use, so that of the DC bench has no .noise.
+     - CPU time of one conversion before and after, recorded in the design notes, and a clean
+       clone's CI within 25 minutes and 200 CPU-minutes
+     - PENDING-FIGURE
+   * - R30
+     - moderate
+     - The model's transfer lacks the transistors' signal-dependent error. The model converts
+       +0.32 V to 921.16 at tt and 921.08 at ss_cold where the transistors give 920, so
+       model_agreement sits at its 1 LSB limit. The model's DNL is 0.036 LSB in all 30 mismatch
+       samples, which is the resolution of the ramp.
+     - The transistors' continuous level is printed beside the model's. The residue error is
+       characterised at several residue levels if the gap grows.
+     - ``adc_dc`` prints transistor_level and level_gap_lsb
+     - PENDING-FIGURE
+   * - R31
+     - moderate
+     - Under mismatch the output common mode sat 40 to 100 mV from vcm in two samples. The CMFB
+       puts it at vcm plus the gap between the gate voltage that the CM sinks need and vbcm, and
+       the quarter-scale replica that makes vbcm, whose sink carries the small difference current,
+       turns device mismatch into that gap. No row judges the common mode under mismatch.
+     - It is measured over 30 samples first. The repair, a CM sink that carries more of the
+       current or a larger replica, follows with its own row.
+     - ``model_offset`` prints cm_err_mv for each of its 30 samples, with the sigma printed and no
+       limit
+     - PENDING-FIGURE
