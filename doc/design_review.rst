@@ -327,7 +327,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - The transistors' continuous level is printed beside the model's. The residue error is
        characterised at several residue levels if the gap grows.
      - ``adc_dc`` prints transistor_level and level_gap_lsb
-     - PENDING-FIGURE
+     - done: the gap is -0.23 and +0.21 LSB at -0.32 and +0.32 V at tt, -0.34 and +0.37 LSB at
+       ss_cold and -0.03 and +0.03 LSB at ff_hot (signoff run of 08c13b4). The codes still agree
+       within 1 LSB, so the residue error is still characterised at zero input only.
    * - R31
      - moderate
      - Under mismatch the output common mode sat 40 to 100 mV from vcm in two samples. The CMFB
@@ -338,4 +340,5 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        current or a larger replica, follows with its own row.
      - ``model_offset`` prints cm_err_mv for each of its 30 samples, with the sigma printed and no
        limit
-     - PENDING-FIGURE
+     - measured: 2.8 to 102.5 mV over the 30 samples, 13 of them above 20 mV (signoff run of
+       08c13b4). The repair is open in the pending list.

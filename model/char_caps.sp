@@ -37,13 +37,13 @@ rcmfb cms cmfbi 10k
 cxp xp mxp 1
 vxp mxp 0 dc 0 ac 0
 cxm xm mxm 1
-vxm mxm 0 dc 0 ac 0
+vxm mxm 0 dc 0 ac 0 180
 coutp outp 0 1
 coutm outm 0 1
 
 * plates at their reset levels
 vsp xsw.s_p 0 dc {vcmi} ac 0
-vsm xsw.s_m 0 dc {vcmi} ac 0
+vsm xsw.s_m 0 dc {vcmi} ac 0 180
 vc1sp xsw.c1_sum_p 0 dc {vcmi} ac 0
 vc2sp xsw.c2_sum_p 0 dc {vcmi} ac 0
 vc3sp xsw.c3_sum_p 0 dc {vcmi} ac 0
@@ -94,25 +94,34 @@ foreach plate $plates
 end
 destroy all
 
-* x of one side and s of the other driven together, since no element joins them
-set sides = ( p m )
-set others = ( m p )
-foreach index 1 2
-  set side = $sides[$index]
-  set other = $others[$index]
-  alter vx{$side} acmag = 1
-  alter vs{$other} acmag = 1
-  ac lin 1 1meg 1meg
-  let cap = -imag(i(vx{$side}))/omega
-  echo "total_x_{$side} = $&cap"
-  let cap = imag(i(vs{$side}))/omega
-  echo "cap_cc_{$side} = $&cap"
-  let cap = -imag(i(vs{$other}))/omega
-  echo "total_s_{$other} = $&cap"
-  alter vx{$side} acmag = 0
-  alter vs{$other} acmag = 0
-  destroy all
-end
+* x driven differentially, as the amp's input pair sees it: each side then also charges the input
+* device whose source follows the other side, about 17 fF that a one-sided drive misses
+alter vxp acmag = 1
+alter vxm acmag = 1
+ac lin 1 1meg 1meg
+let cap = -imag(i(vxp))/omega
+echo "total_x_p = $&cap"
+let cap = imag(i(vxm))/omega
+echo "total_x_m = $&cap"
+let cap = imag(i(vsp))/omega
+echo "cap_cc_p = $&cap"
+let cap = -imag(i(vsm))/omega
+echo "cap_cc_m = $&cap"
+alter vxp acmag = 0
+alter vxm acmag = 0
+destroy all
+
+* s driven differentially
+alter vsp acmag = 1
+alter vsm acmag = 1
+ac lin 1 1meg 1meg
+let cap = -imag(i(vsp))/omega
+echo "total_s_p = $&cap"
+let cap = imag(i(vsm))/omega
+echo "total_s_m = $&cap"
+alter vsp acmag = 0
+alter vsm acmag = 0
+destroy all
 rusage time
 .endc
 .end

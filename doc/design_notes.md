@@ -151,6 +151,45 @@ of the points rejected; about 3.6 ms an iteration for some 280 PSP devices. A de
 inverters with capacitive loads took about 88 points a clock against 130 in a run-folder test, so
 at most about 10 % more is there.
 
+**The taps leave the column.** A profile of one conversion at tt (adc_dc's deck at vid = 0 with
+`rusage all`, one thread beside one other ngspice run, commit 126356c) took 349 s of CPU: 42 051
+accepted and 14 085 rejected time points, 178 046 Newton iterations, 318 s of matrix load (91 %),
+17 s of factor and 4 s of solve. Of its 407 accepted points a clock, 73 fell in the first 0.6 ns
+after the rising edge, 139 from 0.6 to 1.6 ns (the controller's three instants), 42 in the rest of
+the high half, 128 in the 1.6 ns after the falling edge and 26 in the rest. The falling edge moves
+nothing in the column but the two kit delay cells of the tap line and the strobe. In a
+column-parallel array the taps are made once at the array's edge and routed with the clock, so the
+delay cells are now a block of their own (circuit/taps.sp) and the column takes tap1 and tap2 as
+inputs, 0.42 and 0.82 ns after clk in every bench at every corner. The same profile then gives
+198 s of CPU (29 231 accepted and 6 547 rejected points, 109 886 iterations, 180 s of load, 10 s
+of factor, 2 s of solve; `make record-cpu` on 08c13b4, the machine otherwise nearly idle), with 283
+points a clock of which only 48 follow the falling edge. Codes, supply current, common mode and the
+continuous level are unchanged (511, 145.69 uA, 4.29 mV, 511.75). One conversion with its start-up
+count now takes 3.3 minutes of one thread, and the DC bench with the model's characterisation and
+conversion 4.1 minutes (243 s).
+
+The other levers were tried on the same deck (scratch copies of the run folder, three runs side by
+side on 08c13b4's tree, where the taps-from-sources run took 223 s):
+
+| Lever | CPU of the transistor run | Code, level at vid = 0 | ota_settle err_mv at ss_cold | Taken |
+|---|---|---|---|---|
+| taps from sources, gear | 223 s | 511, 511.751 | 0.1131 mV | yes |
+| trapezoidal integration | 191 s | 511, 511.752 | 0.1180 mV | see below |
+| controller output edges 0.5 ns in place of 0.2 ns | 212 s | 511, 511.757 | not run | no |
+
+The slower bridge edges gained 5 % and moved the level by 0.006 LSB and the common mode by 0.2 mV,
+so they were not kept. Trapezoidal integration gained 15 % and moved err_mv by 0.005 mV, under the
+0.01 mV allowed. Gear was first chosen because SG13G2 transients stopped on 'timestep too small',
+so the method is judged on a whole signoff run of every bench, corner and mismatch sample before
+it is taken. reltol stays 1e-4 and the maximum step 1 ns in every run.
+
+**Timing requirement at its ends.** adc_dc with the taps at the late end of the requirement
+(tap1 0.6 ns, tap2 1.2 ns after clk) at ss_cold and at the early end (0.3 and 0.6 ns) at ff_hot,
+both at vid = +0.32 V (`make record-taps-ends` on 08c13b4's tree): 920 at a level of 920.70 at ss_cold
+and 921 at 921.31 at ff_hot, against 920.71 and 921.30 with the bench's own taps (signoff run of
+08c13b4). The output common mode stays within 14.1 mV and 4.9 mV of vcm, and the model agrees within
+1 LSB (921 and 921).
+
 ## Crossings and operating margins
 
 Each block's shortest bench ran once, nominal sample, at the crossings of the specification's
@@ -379,6 +418,16 @@ hold. At ff_hot both give 921. The characterisation measures residue errors at z
 only, so a signal-dependent error, such as the charge that the input switches leave as they open,
 is not in the model.
 
+The DC bench now converts each point on transistors and on the model in one run, and prints both
+on a continuous scale (transistor_level from the decisions and the last PHC residue, model_level
+from the model's). In a signoff run of 08c13b4 (-j 6, every row) the gap model - transistors was
+-0.23 and +0.21 LSB at -0.32 and +0.32 V at tt, -0.34 and +0.37 LSB at ss_cold and -0.03 and
++0.03 LSB at ff_hot, and under 0.02 LSB at zero input. The transistors' transfer is compressed by
+about 0.05 % at 80 % of full scale at the slow corners, a gain error that the zero-input
+characterisation does not give the model. The codes agree within the 1 LSB of model_agreement
+(920 against 921 at +0.32 V at tt and ss_cold, as before), so the characterisation still takes the
+residue errors at zero input only.
+
 **Gain servo under mismatch.** In the first CI of the model, 12 of the 30 model_offset samples
 stopped in the gain characterisation, which required the servo to hold each target within 5 mV.
 The servo closes a unity loop around the amp, so the amp's input offset stays on the output at
@@ -397,3 +446,21 @@ each), the threshold search 15 s, the gain table 8 s and the capacitors 5 s (one
 signoff sim). Source stepping made
 the operating points three times faster, but failed one of them at ss_cold and stopped one mismatch
 sample's transient, so the default strategy stays.
+
+Each run now characterises only what its figures use. The DC bench's model conversion has no
+noise, so its characterisation runs no .noise, and the column's transient is lighter without the
+tap delay cells. In the signoff run of 08c13b4 with six runs side by side:
+
+| Run | Characterises | CPU before (CI of ce60af3) | CPU after (08c13b4) |
+|---|---|---|---|
+| adc_dc (was adc_dc and model_dc) | gain, capacitors, thresholds, zero-input cycle, loop crossings; no .noise | 854 to 877 s transistors twice over (adc_dc and model_dc) plus 97 to 167 s | 184 to 204 s transistors plus 36 to 43 s |
+| model | as above with .noise of the eight hold networks | 97 to 167 s | 41 to 45 s |
+| model_offset (each of 30 samples) | as model, since the calibration averages noisy conversions | 97 to 167 s | 37 to 49 s |
+
+**Capacitance at X.** The capacitor deck drove X of one side with the other side's X at ac ground,
+and gave 35 fF at tt. The amp's input sees X differentially, and each side then also charges the
+input device whose source follows the other side, so the model's noise gain (C1 + Cc + Cx) / C1
+came out 2.12 where the planted offset of tests/test_ota_offset.py reads back through about 2.19,
+and the characterised offsets were 3.6 % too large. The deck now drives both sides of X (and of S)
+in antiphase, which gives 51.6 fF at tt and a noise gain of 2.17 (characterisation at tt, signoff
+sim on 08c13b4's tree with the new deck).

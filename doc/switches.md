@@ -106,8 +106,9 @@ before busy can rise. A start or cal_req that arrives during the count is held u
 ## Timing
 
 The controller registers the word W at the rising clock edge and copies it into a second register P
-at the rising edge of tap2. A delay line of two kit delay cells in swnet makes tap1 from clk and tap2
-from tap1. The outputs move in three ordered instants after each rising edge.
+at the rising edge of tap2. tap1 and tap2 are delayed copies of clk, made once at the array's edge
+by the taps block (two kit delay cells, tap1 from clk and tap2 from tap1) and routed to every column
+with the clock. The outputs move in three ordered instants after each rising edge.
 
 | Instant | Switches that move | Output |
 |---|---|---|
@@ -121,10 +122,17 @@ before the new switch closes. The comparator's strobe is cmp_en and not tap2, fr
 it evaluates from tap2's fall in the second half of PH3 and PHC and resets at tap2's rise, after the
 summing plates of C1, CR1 and CR2 have opened.
 
-| Delay after clk (50 %) | tt | ss_cold | ff_hot |
+A column needs tap1's edges 0.3 to 0.6 ns after clk's and tap2's 0.3 to 0.6 ns after tap1's. The
+lower bound keeps the free plates' openings behind the summing plates' and the closings behind both,
+and the upper bound keeps the settling time of each phase. The taps block meets this with one
+column's load (taps bench, rising and falling edges, signoff sim on 08c13b4):
+
+| Delay (50 %) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tap1 | 0.42 ns | 0.49 ns | 0.38 ns |
-| tap2 | 0.82 ns | 0.98 ns | 0.74 ns |
+| clk to tap1 | 0.43 to 0.44 ns | 0.50 to 0.53 ns | 0.38 to 0.39 ns |
+| tap1 to tap2 | 0.42 to 0.43 ns | 0.52 to 0.54 ns | 0.38 ns |
+
+The column's benches drive tap1 and tap2 at 0.42 and 0.82 ns after clk at every corner.
 
 The d_cosim bridges add about 0.45 ns to each instant. Each bit has its own driver of two kit
 inverters: the first gives the inverted bit to the PMOS gates of a transmission gate, the second the bit
