@@ -180,8 +180,12 @@ side on 08c13b4's tree, where the taps-from-sources run took 223 s):
 The slower bridge edges gained 5 % and moved the level by 0.006 LSB and the common mode by 0.2 mV,
 so they were not kept. Trapezoidal integration gained 15 % and moved err_mv by 0.005 mV, under the
 0.01 mV allowed. Gear was first chosen because SG13G2 transients stopped on 'timestep too small',
-so the method is judged on a whole signoff run of every bench, corner and mismatch sample before
-it is taken. reltol stays 1e-4 and the maximum step 1 ns in every run.
+so the method was judged on a whole signoff run of every bench, corner and mismatch sample (a copy
+of the configuration with method=trap, d85d185's tree, -j 5). Every row passed, every code of the
+DC bench equalled gear's with the levels within 0.005 LSB, and settling was 0.118 mV, but the nine
+transistor conversions took 194 s on average against 194 s with gear in the signoff run of
+08c13b4, and the whole run 5392 CPU-s against 5196. The gain of the single run did not hold with
+every core busy, so gear stays. reltol stays 1e-4 and the maximum step 1 ns in every run.
 
 **Timing requirement at its ends.** adc_dc with the taps at the late end of the requirement
 (tap1 0.6 ns, tap2 1.2 ns after clk) at ss_cold and at the early end (0.3 and 0.6 ns) at ff_hot,
