@@ -317,7 +317,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        characterisation runs only what its figures use, so that of the DC bench has no .noise.
      - CPU time of one conversion before and after, recorded in the design notes, and a clean
        clone's CI within 25 minutes and 200 CPU-minutes
-     - PENDING-FIGURE
+     - done: one conversion takes 198 s of CPU against 349 s with the taps inside the column
+       (``make record-cpu`` on 08c13b4), and the clean clone's CI of 811f1c0 took 17.6 minutes and
+       119 CPU-minutes on 8 cores
    * - R30
      - moderate
      - The model's transfer lacks the transistors' signal-dependent error. The model converts

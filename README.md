@@ -28,24 +28,26 @@ gives two decisions per cycle, and the controller combines them as B1 + (B0 >> 1
 ## Results
 
 amp (the OTA with its CMFB) is drawn and extracted (capacitance only), and every bench of the
-column simulates that extraction; bias, swnet and cmp15 are schematics with estimated wire loads.
-The Source column says which: "extracted amp" means the run holds the extracted amp with the other
-blocks as schematics, "schematic" means no extracted block took part. The run is named beside
-each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit ce60af3, "run folder" is
-`signoff sim` of the design named. "model" means the real-number model, with its parameters from
-block simulations of the extracted amp and the other blocks' schematics at the same corner or
-mismatch sample in the same run. Rows that are not met yet, and parts not built, are listed in
-signoff/pending with their reasons.
+column simulates that extraction; bias, swnet, cmp15 and taps are schematics with estimated wire
+loads. The Source column says which: "extracted amp" means the run holds the extracted amp with the
+other blocks as schematics, "schematic" means no extracted block took part. The run is named beside
+each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit 811f1c0, "make record-..."
+is the recorded run of the commit named. "model" means the real-number model, with its parameters
+from block simulations of the extracted amp and the other blocks' schematics at the same corner or
+mismatch sample in the same run. The column's benches drive tap1 and tap2 0.42 and 0.82 ns after
+clk at every corner. Rows that are not met yet, and parts not built, are listed in signoff/pending
+with their reasons.
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
 | Codes for -0.32, 0, +0.32 V, offset register at zero, after the 16-clock start-up count | 102, 511, 920 at tt and ss_cold, 102, 511, 921 at ff_hot (ideal 102, 511, 921) | within 3 LSB | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
 | DC error, worst of nine conversions | 1 LSB | 3 LSB | tt (+0.32 V) | extracted amp | adc_dc, CI |
 | Analog supply current | 145.7 uA | 150 uA | tt | extracted amp | adc_dc, CI |
-| Output common mode against vcm, at the strobe and at the end of every hold phase | 14.1 mV worst (4.3 at tt, 5.0 at ff_hot) | 20 mV, project row | ss_cold | extracted amp | adc_dc, CI |
+| Output common mode against vcm, at the strobe and at the end of every hold phase | 14.2 mV worst (4.4 at tt, 4.9 at ff_hot) | 20 mV, project row | ss_cold | extracted amp | adc_dc, CI |
 | Latch kick on the output common mode after the strobe (cm_peak_mv, printed) | 14.0 to 21.1 mV | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
 | X common mode over the second halves of the hold phases (vcmi 0.45 V) | 0.417 to 0.457 V | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
-| Residue settling 25 ns into PHC, against PHB and PHC held six clocks | 0.116 mV (PHB's part 0.042 mV) | 0.2 mV | ss_cold | extracted amp | ota_settle, CI |
+| Output common mode under mismatch, worst of each sample's hold phases (zero-input transient of the characterisation) | 2.8 to 102.5 mV over 30 samples, 13 above 20 mV, sigma 20.5 mV (printed) | none (open, see pending) | tt | extracted amp | model_offset, CI |
+| Residue settling 25 ns into PHC, against PHB and PHC held six clocks | 0.113 mV (PHB's part 0.041 mV) | 0.2 mV | ss_cold | extracted amp | ota_settle, CI |
 | Phase margin, PH3 and PH9, differential and common mode | 68.2 deg least (PH9) | 55 deg | ff_hot | extracted amp | ota_pm, CI |
 | Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 61.0 deg least (PH8) | 55 deg, project row | ss_cold | extracted amp | ota_pm, CI |
 | Bias start-up, current 2 us after a supply ramp against 10 us after | 100 % | 90 to 110 % | tt, ss_cold, ff_hot | extracted amp | ota_pm, CI |
@@ -54,21 +56,25 @@ signoff/pending with their reasons.
 | OTA offset, sigma of 30 samples (printed) | 3.9 mV | none | tt | extracted amp | ota_offset, CI |
 | Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 15.9 mV high, 21.0 mV low | 60 mV | ss_cold (worst) | schematic | cmp_thr, CI |
 | Same at the common-mode row's extremes (vcm +/- 20 mV) | 26.4 mV high, 31.8 mV low | 60 mV | ss_cold | schematic | cmp_thr, make record-cmp-cm on e2ca98f |
-| Input sampling error on C2, worst previous residue | 0.36 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | schematic | sampling, CI |
-| Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 at ff_hot (0.077 and 0.18 fC at ss_cold); strobe ends 0.14 ns after the summing gates cross at ff_hot | none | ff_hot, ss_cold | schematic | inject, make record-inject on 92d0f7d |
+| Delay of tap1 after clk and of tap2 after tap1, rising and falling edges, one column's load | 0.38 to 0.53 ns and 0.38 to 0.54 ns | 0.3 to 0.6 ns, project rows | tt, ss_cold, ff_hot | schematic | taps, CI |
+| Codes with the taps at the ends of their requirement, +0.32 V | 920 (level 920.70) with late taps at ss_cold, 921 (921.31) with early taps at ff_hot | within 3 LSB | ss_cold, ff_hot | extracted amp | adc_dc, make record-taps-ends on 08c13b4 |
+| Input sampling error on C2, worst previous residue | 0.35 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | schematic | sampling, CI |
+| Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 at ff_hot (0.077 and 0.18 fC at ss_cold); strobe ends 0.14 ns after the summing gates cross at ff_hot | none | ff_hot, ss_cold | schematic | inject, make record-inject on 92d0f7d, with the taps still inside the column |
 | Least Vds - Vdsat in amp and bias (plan: 0.1 V) | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn, bias replica) at ff_hot | open, see pending | ss_cold, ff_hot | schematic | ota_op, make record-op on 0494901 |
-| CPU time of one whole-column conversion | 854 to 877 s in CI with every core busy (2022 s before the driver change); a characterisation for the model 97 to 167 s | 2 min aim (over) | tt, ss_cold, ff_hot | extracted amp | adc_dc and model_dc, CI |
-| Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | tt | schematic | adc_b2b, make record-b2b on 92d0f7d |
-| Model against transistors, \|model code - transistor code\| for -0.32, 0, +0.32 V | 0, 0, 1 at tt and ss_cold (model 921, transistors 920 at +0.32 V), 0, 0, 0 at ff_hot | 1 LSB | tt, ss_cold, ff_hot | model and extracted amp | model_dc, CI |
+| CPU time of one whole-column conversion with its start-up count | 198 s on a nearly idle machine (349 s with the taps inside the column); 242 to 307 s in CI with every core busy | 5 min on an idle machine | tt (all three in CI) | extracted amp | adc_dc, make record-cpu on 08c13b4, and CI |
+| CPU time of the DC bench (conversion, characterisation without .noise, model) | 243 s on a nearly idle machine; 296 to 361 s in CI with every core busy | 6 min on an idle machine | tt (all three in CI) | extracted amp | adc_dc, make record-cpu on 08c13b4, and CI |
+| Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | tt | schematic | adc_b2b, make record-b2b on 92d0f7d, with the taps still inside the column |
+| Model against transistors, \|model code - transistor code\| for -0.32, 0, +0.32 V | 0, 0, 1 at tt and ss_cold (model 921, transistors 920 at +0.32 V), 0, 0, 0 at ff_hot | 1 LSB | tt, ss_cold, ff_hot | model and extracted amp | adc_dc, CI |
+| Model level less transistor level (level_gap_lsb, printed) | -0.22, -0.01, +0.21 LSB at tt, -0.34, +0.01, +0.37 at ss_cold, -0.03, 0.00, +0.03 at ff_hot | none | tt, ss_cold, ff_hot | model and extracted amp | adc_dc, CI |
 | DNL of a ramp of 17120 conversions, thresholds as characterised | 0.036 LSB worst, no missing code | 0.7 LSB, none missing | tt, ss_cold, ff_hot | model | model, CI |
-| Zero-input offset after the start-up calibration, sigma of 30 samples | 0.34 LSB | 0.5 LSB | tt | model | model_offset, CI |
-| Same before calibration (printed) | 0.64 LSB | none | tt | model | model_offset, CI |
-| Input-referred noise, an estimate from .noise of the hold networks and kT/C of the other sampling events | 0.77 LSB rms (0.73 at ss_cold, 0.95 at ff_hot), the OTA 0.73 of it at tt | 0.5 LSB, stretch (missed) | tt | model | model, CI |
-| SNDR, 4096 conversions of a sine at 118.5 kHz | 52.8 dB (53.2 at ss_cold, 51.3 at ff_hot) | 56 dB, stretch (missed) | tt | model | model, CI |
+| Zero-input offset after the start-up calibration, sigma of 30 samples | 0.28 LSB | 0.5 LSB | tt | model | model_offset, CI |
+| Same before calibration (printed) | 0.67 LSB | none | tt | model | model_offset, CI |
+| Input-referred noise, an estimate from .noise of the hold networks and kT/C of the other sampling events | 0.79 LSB rms (0.75 at ss_cold, 0.97 at ff_hot), the OTA 0.76 of it at tt | 0.5 LSB, stretch (missed) | tt | model | model, CI |
+| SNDR, 4096 conversions of a sine at 118.5 kHz | 52.5 dB (53.0 at ss_cold, 51.0 at ff_hot) | 56 dB, stretch (missed) | tt | model | model, CI |
 | Controller testbench around the model (calibration, range, back-to-back, cal_req and reset mid-conversion) | 0 failures | 0 | | model and RTL | ctrl_tb, CI |
 | Reset test, outputs unknown after reset | 0 | 0 | | RTL, Icarus | ctrl_reset, CI |
 | Planted faults: C2's p-side input switch on vinm; xmfa gated from xp in the layout; the latch's reference pair 3 um wide; the calibration average shifted by one bit | caught by sampling_error (every corner, 512 LSB), by LVS, by dnl (every corner, 132 to 150 LSB) and by logic_bench (183 failures) | caught | | | CI |
-| Clean-clone CI | 61.3 min wall, 430 CPU-minutes, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (17 of 19) | 30 min aim (over) | | | .ci/run |
+| Clean-clone CI | 17.6 min wall, 119 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (19 of 21) | 25 min and 200 CPU-minutes | | | .ci/run of 811f1c0 |
 
 The layout of amp (layout/amp.py, `make layout`) puts the input pair and its flipped voltage
 followers in a common centroid of wells A | B B | A with dummies, interdigitates the mirrors, and

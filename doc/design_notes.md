@@ -187,6 +187,30 @@ transistor conversions took 194 s on average against 194 s with gear in the sign
 08c13b4, and the whole run 5392 CPU-s against 5196. The gain of the single run did not hold with
 every core busy, so gear stays. reltol stays 1e-4 and the maximum step 1 ns in every run.
 
+**CI after the change.** The clean-clone .ci/run of 811f1c0 took 17.6 minutes and 119 CPU-minutes
+(7125 s of user and system time from /usr/bin/time) on 8 cores, against 61.3 minutes and 430
+CPU-minutes for ce60af3 and 64.4 minutes and 447 CPU-minutes for 126356c. Where the time goes:
+
+| Part of the CI | CPU-minutes |
+|---|---|
+| adc_dc, nine runs (transistors 242 to 307 s, characterisation 46 to 54 s each) | 47 |
+| model_offset, 30 samples (characterisation 58 s on average) | 31 |
+| model, three corners (characterisation 59 to 63 s, ramp, sine and noise of the model) | about 6 |
+| ota_pm, cmp_thr (90 samples), ota_offset (30 samples), sampling, ota_settle, taps, the three faults, amp's configuration, the builds, unit tests and Icarus benches | about 35 |
+
+A conversion takes 198 s alone against 242 to 307 s with every core busy, so on a machine of two
+cores the same 119 CPU-minutes would take about 50 to 60 minutes, under CI's 120. The longest
+single run is one DC bench of about 5 minutes.
+
+Figures that moved in that CI against ce60af3: settling 0.116 to 0.113 mV (PHB's part 0.042 to
+0.041 mV) and the common mode 14.1 to 14.2 mV at ss_cold, and sampling_error 0.36 to 0.35 LSB at
+ff_hot. In these benches the comparator's tap2 now comes at 0.82 ns at every corner where the delay
+cells gave 0.98 ns at ss_cold, and the delay cells no longer load vddd and clk. The two causes were
+not separated. The model's
+figures moved with the capacitance at X (below): offset after calibration 0.34 to 0.28 LSB, before
+0.64 to 0.67 LSB, noise 0.77 to 0.79 LSB at tt (0.73 to 0.76 LSB of it the OTA's) and SNDR 52.8 to
+52.5 dB. The rise of the OTA's share with the heavier X was not traced further.
+
 **Timing requirement at its ends.** adc_dc with the taps at the late end of the requirement
 (tap1 0.6 ns, tap2 1.2 ns after clk) at ss_cold and at the early end (0.3 and 0.6 ns) at ff_hot,
 both at vid = +0.32 V (`make record-taps-ends` on 08c13b4's tree): 920 at a level of 920.70 at ss_cold
