@@ -17,10 +17,9 @@ import argparse
 
 import math
 import os
+import bisect
 import pathlib
 import sys
-
-import bisect
 
 import wrdata
 
@@ -72,19 +71,10 @@ def value_at(rows, column, time):
     return before[column] + share * (after[column] - before[column])
 
 
-def crossings(rows, column, high):
-    """Times at which the column rises through the level high."""
-    times = []
-    for before, after in zip(rows, rows[1:]):
-        if before[column] < high <= after[column]:
-            times.append(before[0] + (high - before[column]) * (after[0] - before[0]) / (after[column] - before[column]))
-    return times
-
-
 def level(rows, supply):
     high = supply / 2
-    edges = crossings(rows, 1, high)
-    busy = crossings(rows, 2, high)
+    edges = wrdata.rising(rows, 1, high)
+    busy = wrdata.rising(rows, 2, high)
     if not busy:
         raise CodeError("busy never rises, so no conversion began")
     first = max((index for index, edge in enumerate(edges) if edge < busy[0]), default=None)

@@ -26,16 +26,8 @@ def read_columns(path):
     return wrdata.read(path, COLUMNS, error=CommonModeError)
 
 
-def rising_edges(rows, high):
-    edges = []
-    for before, after in zip(rows, rows[1:]):
-        if before[1] < high <= after[1]:
-            edges.append(before[0] + (high - before[1]) * (after[0] - before[0]) / (after[1] - before[1]))
-    return edges
-
-
 def hold_windows(rows, high):
-    edges = rising_edges(rows, high)
+    edges = wrdata.rising(rows, 1, high)
     windows = []
     for start, end in zip(edges, edges[1:]):
         middle = min(rows, key=lambda row: abs(row[0] - (start + end) / 2))

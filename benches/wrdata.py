@@ -36,3 +36,13 @@ def read(path, vectors, values_per_vector=1, least_rows=1, error=WrdataError):
     if len(rows) < least_rows:
         raise error(f"{path}: {'empty' if not rows else 'too few rows'}")
     return rows
+
+
+def rising(rows, column, level):
+    """Times at which the value in COLUMN of the rows rises through LEVEL, interpolated."""
+    times = []
+    for before, after in zip(rows, rows[1:]):
+        if before[column] < level <= after[column]:
+            share = (level - before[column]) / (after[column] - before[column])
+            times.append(before[0] + share * (after[0] - before[0]))
+    return times

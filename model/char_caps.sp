@@ -7,7 +7,7 @@ hemcyc char_caps: capacitors of the switch network and the X and S nodes with ev
 .include $ROOT/benches/levels.inc
 .include $ROOT/tests/cases/pixel_sf.sp
 
-* supplies, clock low
+* supplies
 vdda vdda0 0 {vdd}
 rdda vdda0 vdda 0.5
 vddd vddd0 0 {vdd}
