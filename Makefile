@@ -180,3 +180,21 @@ record-crossings:
 
 record-cmp-cm:
 	signoff sim -j 4 --out $(BUILD)/record/cmp_cm signoff/hemcyc.toml cmp_thr --corner ss_cold --samples 30 --at vicm=0.58,0.62
+
+# the datasheet's plots in doc/, each from one of three recorded runs; drawing needs matplotlib
+# (python3 -m pip install matplotlib), which CI does not install
+.PHONY: record-plots plots
+
+PLOT_RUNS := $(BUILD)/signoff
+
+record-plots: cosim model benches layout
+	signoff sim signoff/hemcyc.toml model --corner tt
+	signoff sim signoff/hemcyc.toml ota_settle --corner ss_cold
+	signoff sim signoff/hemcyc.toml ota_pm --corner tt
+	$(MAKE) plots
+
+plots:
+	python3 doc/plots/plot.py transfer $(PLOT_RUNS)/hemcyc.sim.model/spec/model/tt doc/transfer_dnl.png
+	python3 doc/plots/plot.py spectrum $(PLOT_RUNS)/hemcyc.sim.model/spec/model/tt doc/spectrum.png
+	python3 doc/plots/plot.py settling $(PLOT_RUNS)/hemcyc.sim.ota_settle/spec/ota_settle/ss_cold doc/phc_settling.png
+	python3 doc/plots/plot.py loop $(PLOT_RUNS)/hemcyc.sim.ota_pm/spec/ota_pm/tt doc/loop_gain.png
