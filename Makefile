@@ -58,9 +58,14 @@ cosim-smoke: $(BUILD)/hemcyc_cosim.so
 		status=$$?; sed -n '/^sr rising edges/,/^cosim smoke/p' cosim_smoke.log; \
 		exit $$status
 
+# the controller through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	python3 flow/ctrl_flow.py
+
 clean:
 	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/model $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches \
-		$(BUILD)/layout
+		$(BUILD)/layout $(BUILD)/flow
 
 # bench includes made from the phase table
 BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \
