@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
@@ -128,8 +129,9 @@ class Flow:
         (self.work / "pre_detail_route.tcl").write_text(PRE_DETAIL_ROUTE)
 
         run([*self.make, "finish"], self.work / "flow.log", self.work)
+        run([*self.make, "drc"], self.work / "drc.log", self.work)
         for path in (self.results / "6_final.odb", self.results / "6_final.spef",
-                     self.reports / "5_route_drc.rpt", self.logs / "5_2_route.log"):
+                     self.reports / "5_route_drc.rpt", self.logs / "5_2_route.log", self.reports / "6_drc.lyrdb"):
             if not path.is_file():
                 raise FlowError(f"the flow left no {path}")
 
@@ -164,6 +166,11 @@ class Flow:
             raise FlowError("the detailed router's log has no antenna check")
         return routing, int(nets[-1]), int(pins[-1])
 
+    def drc(self):
+        """Markers of the kit's KLayout deck on the final GDS: those of local rules, and those of
+        density and coverage rules, which a block without fill cannot meet."""
+        return drc_markers((self.reports / "6_drc.lyrdb").read_text())
+
     def timing(self, corner):
         """Worst setup and hold slack at one corner, with that corner's Liberty alone."""
         script = self.work / "sta.tcl"
@@ -174,6 +181,25 @@ class Flow:
         log = run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
                   self.work / f"sta_{corner}.log", self.work, environment)
         return sta_figures(log, corner)
+
+
+def drc_markers(text):
+    try:
+        database = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"the KLayout report does not parse: {error}") from None
+    if database.find("categories") is None or database.find("items") is None:
+        raise FlowError("the KLayout report has no rules or no item list")
+    about = {category.findtext("name"): category.findtext("description") or ""
+             for category in database.iter("category") if category.find("name") is not None}
+    local, density = 0, 0
+    for item in database.find("items").iter("item"):
+        rule = (item.findtext("category") or "").strip("'")
+        if re.search(r"density|coverage", about.get(rule, ""), re.IGNORECASE):
+            density += 1
+        else:
+            local += 1
+    return local, density
 
 
 def sta_figures(log, corner):
@@ -203,14 +229,19 @@ def main():
     try:
         flow.run()
         routing, nets, pins = flow.violations()
+        drc, density = flow.drc()
         corners = {corner: flow.timing(corner) for corner in CORNERS}
     except FlowError as error:
         print(f"ctrl_flow failed: {error}")
         return 1
 
-    print(f"violations below: {routing} left by the detailed router, and {nets} nets and {pins} pins "
-          f"that break the antenna rule (check_antennas after the router's repair)")
-    print(f"violations = {routing + nets + pins}")
+    print(f"violations below: {routing} left by the detailed router, {nets} nets and {pins} pins that break "
+          f"the antenna rule (check_antennas after the router's repair), and {drc} markers of the kit's "
+          f"KLayout deck on the GDS")
+    print(f"violations = {routing + nets + pins + drc}")
+    print("drc_density_markers below: markers of the deck's density and coverage rules, left out of violations "
+          "because the block has no fill of its own and the chip's fill answers them")
+    print(f"drc_density_markers = {density}")
     for corner in CORNERS:
         for check, also in (("setup", "recovery"), ("hold", "removal")):
             start, end = corners[corner][f"{check}_path"]

@@ -59,6 +59,40 @@ def test_missing_antenna_check_fails(tmp_path):
         routed(tmp_path, antenna=False).violations()
 
 
+LYRDB = """\
+<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <categories>
+  <category><name>M2.b</name><description>Min. Metal2 space or notch = 0.21</description></category>
+  <category><name>M2.j/k</name><description>Global Metal2 density [%] = 35.00 .. 60.00</description></category>
+  <category><name>M2Fil.h/k</name><description>Metal2 and Metal2:filler coverage ratio [%]</description></category>
+ </categories>
+ <items>
+{items} </items>
+</report-database>
+"""
+
+
+def marker(rule):
+    return f"  <item><category>'{rule}'</category><values><value>box: (0,0;1,1)</value></values></item>\n"
+
+
+def test_drc_sets_density_apart():
+    text = LYRDB.format(items=marker("M2.b") * 2 + marker("M2.j/k") + marker("M2Fil.h/k") + marker("X.unknown"))
+    assert ctrl_flow.drc_markers(text) == (3, 2)
+
+
+def test_clean_drc():
+    assert ctrl_flow.drc_markers(LYRDB.format(items="")) == (0, 0)
+
+
+def test_broken_drc_report_fails():
+    with pytest.raises(ctrl_flow.FlowError):
+        ctrl_flow.drc_markers("<report-database><categories/></report-database>")
+    with pytest.raises(ctrl_flow.FlowError):
+        ctrl_flow.drc_markers("<report-database")
+
+
 def test_sta_figures():
     figures = ctrl_flow.sta_figures(STA_LOG.format(setup="", hold="0.1022"), "fast")
     assert figures["setup"] == -0.1234
