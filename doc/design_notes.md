@@ -492,3 +492,24 @@ came out 2.12 where the planted offset of tests/test_ota_offset.py reads back th
 and the characterised offsets were 3.6 % too large. The deck now drives both sides of X (and of S)
 in antiphase, which gives 51.6 fF at tt and a noise gain of 2.17 (characterisation at tt, signoff
 sim on 08c13b4's tree with the new deck).
+
+## Controller
+
+**Switch order against tap1.** A free plate opens at tap1 only if W has changed before tap1 reaches
+its gate. Otherwise the term P & ~W & ~tap1 never rises, and the free plate opens with W, together
+with its summing plate. In the routed controller the clock-edge moves reach sw 1.33 ns after clk's
+edge at the kit's slow corner and 0.57 ns at its fast corner, 5 % derate included (0.56 ns of clock
+tree and 0.28 ns from clock to output at the slow corner). tap1 may come 0.3 ns after clk and
+reaches sw 0.46 ns later at the slow corner and 0.20 ns later at the fast corner, so the order is
+lost at both corners. Against tap1's edge at the port the slack is -1.08 and -0.32 ns (ctrl_flow,
+signoff sim on 0e39073). The order would hold by construction if the summing plates opened on clk
+itself, as the free plates open on tap1, with W registered half a period earlier. A later lower
+bound for tap1 would instead take settling time from every phase. Neither is built.
+
+**Word hand-off to tap2.** P takes W at tap2's rise, which may come 0.6 ns after clk. The flow
+builds the two trees apart, and clk's reaches the W registers in 0.56 ns at the slow corner while
+tap2's reaches P in 0.30 ns. P's clock then leads W's by 0.35 ns, less than W's clock-to-output
+delay and P's setup time, and the slack is -0.30 ns at the slow corner and +0.19 ns at the fast
+corner (same run). With the benches' 0.82 ns it is still -0.08 ns at the slow corner (a timing
+session on the same layout). A missed edge would close every closing switch one clock late. Equal
+latencies for the two trees, or a later lower bound for tap2, would meet it. Neither is built.
