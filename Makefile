@@ -4,6 +4,7 @@ NGSPICE ?= ngspice
 
 CTRL_SRC  := $(ROOT)/rtl/hemcyc_ctrl.sv
 COSIM_SRC := $(ROOT)/rtl/hemcyc_cosim.sv $(CTRL_SRC)
+PAIR_SRC  := $(ROOT)/rtl/hemcyc_pair_cosim.sv $(CTRL_SRC)
 PHASE_INC := $(ROOT)/rtl/hemcyc_phases.svh
 
 MODEL_SRC := $(ROOT)/model/hemcyc_model.sv $(ROOT)/model/model_bench.sv
@@ -12,7 +13,7 @@ MODEL_SRC := $(ROOT)/model/hemcyc_model.sv $(ROOT)/model/model_bench.sv
 
 all: cosim model
 
-cosim: $(BUILD)/hemcyc_cosim.so
+cosim: $(BUILD)/hemcyc_cosim.so $(BUILD)/hemcyc_pair_cosim.so
 
 # vlnggen names its output after a .v source, so with .sv sources it writes ".so". The port
 # order of rtl/hemcyc_ctrl.sp follows the member order of the verilated class, which is
@@ -27,6 +28,18 @@ $(BUILD)/hemcyc_cosim.so: $(COSIM_SRC) $(PHASE_INC)
 		$(BUILD)/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,7,0 dout,13,0 dsw,31,0 " \
 		|| { echo "d_cosim port order differs from rtl/hemcyc_ctrl.sp"; exit 1; }
 	mv $(BUILD)/cosim/.so $@
+
+# both controllers of the pair bench in one library, for one d_cosim instance
+$(BUILD)/hemcyc_pair_cosim.so: $(PAIR_SRC) $(PHASE_INC)
+	rm -rf $(BUILD)/pair-cosim
+	mkdir -p $(BUILD)/pair-cosim
+	cd $(BUILD)/pair-cosim && $(NGSPICE) vlnggen -- --build-jobs 2 --top-module hemcyc_pair_cosim \
+		-I$(ROOT)/rtl $(PAIR_SRC) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(BUILD)/pair-cosim/.so || { cat $(BUILD)/pair-cosim/vlnggen.log; exit 1; }
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(BUILD)/pair-cosim/_obj_dir/inputs.h \
+		$(BUILD)/pair-cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,9,0 dout_a,13,0 dout_b,13,0 dsw_a,31,0 dsw_b,31,0 " \
+		|| { echo "d_cosim port order differs from rtl/hemcyc_ctrl_pair.sp"; exit 1; }
+	mv $(BUILD)/pair-cosim/.so $@
 
 # the real-number model around the controller, compiled once for the model's command benches
 model: $(BUILD)/model/model_bench
@@ -64,8 +77,8 @@ flow:
 	python3 flow/ctrl_flow.py
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/model $(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches \
-		$(BUILD)/layout $(BUILD)/flow
+	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/pair-cosim $(BUILD)/hemcyc_pair_cosim.so $(BUILD)/model \
+		$(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches $(BUILD)/layout $(BUILD)/flow
 
 # bench includes made from the phase table
 BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \

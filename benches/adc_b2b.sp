@@ -45,7 +45,9 @@ rstart start0 start 50
 vcal cal_req 0 0
 
 xctrl clk rst_n start cal_req h l tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid busy vddd 0 hemcyc_ctrl vdd={vdd}
-xcore vinp vinm vcm vcmi vrefp vrefm ibias tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en h l vdda vddd 0 adc_core
+* bias cell, one at the array's edge for every column
+xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
+xcore vinp vinm vcm vcmi vrefp vrefm ibias vcasn vcasp vbcm tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en h l vdda vddd 0 adc_core
 
 .control
 set num_threads=1
