@@ -1,16 +1,13 @@
 """Crosstalk between two columns that share one bias cell, their reference lines and one taps block.
 
-benches/pair.sp runs three times at the run's corner, in parallel and on one thread each:
+benches/pair.sp runs twice at the run's corner, in parallel and on one thread each:
 
     alone   column A without column B
-    quiet   both columns, B's pixel at 0 V, so B's residues stay near zero
     loud    both columns, B's pixel stepped from -0.398 V to +0.398 V as PH1 begins
 
-Column A converts the same dc input in every run. xtalk_lsb is A's code in the loud run less A's
+Column A converts the same dc input in both runs. xtalk_lsb is A's code in the loud run less A's
 code alone. The code moves only when crosstalk carries A's level over a code edge, so A's input sits
-near the middle of a code and the continuous levels are printed beside it: the loud run less the
-alone run, the part that follows B's signal (loud less quiet), and the part that B's mere presence
-makes (quiet less alone).
+near the middle of a code and the change of its continuous level is printed beside it.
 """
 
 import concurrent.futures
@@ -29,7 +26,6 @@ DECK = ROOT / "benches" / "pair.sp"
 FULL_SCALE_STEP = 0.398
 RUNS = {
     "alone": {"with_b": 0},
-    "quiet": {"with_b": 1, "vid_b_before": 0, "vid_b_after": 0},
     "loud": {"with_b": 1, "vid_b_before": -FULL_SCALE_STEP, "vid_b_after": FULL_SCALE_STEP},
 }
 
@@ -59,7 +55,6 @@ def main():
             seconds = {name: job.result() for name, job in jobs.items()}
         results = {name: column_a(folder / name, supply) for name in RUNS}
         code_b = adc_code.read_code(adc_code.read_levels(folder / "loud" / "code_b.txt"), supply)
-        code_b_quiet = adc_code.read_code(adc_code.read_levels(folder / "quiet" / "code_b.txt"), supply)
     except (characterise.CharacteriseError, adc_code.CodeError, common_mode.CommonModeError) as error:
         print(f"pair: {error}", file=sys.stderr)
         return 1
@@ -71,11 +66,8 @@ def main():
         figures[f"level_a_{name}"] = level
         figures[f"cm_err_mv_a_{name}"] = cm_err_mv
     figures["code_b"] = code_b
-    figures["code_b_quiet"] = code_b_quiet
     figures["xtalk_lsb"] = results["loud"][0] - results["alone"][0]
     figures["xtalk_level_lsb"] = results["loud"][1] - results["alone"][1]
-    figures["signal_level_lsb"] = results["loud"][1] - results["quiet"][1]
-    figures["presence_level_lsb"] = results["quiet"][1] - results["alone"][1]
     for name in RUNS:
         figures[f"cpu_{name}_s"] = seconds[name]
     print("figures below come from two columns on transistors (benches/pair.sp), on the cells of this run")
