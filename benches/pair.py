@@ -1,4 +1,4 @@
-"""Crosstalk between two columns that share one bias cell, their reference lines and one taps block.
+"""Crosstalk between two columns that share one bias cell and their reference and tap lines.
 
 benches/pair.sp runs twice at the run's corner, in parallel and on one thread each:
 

@@ -1,4 +1,4 @@
-hemcyc pair: two columns on one bias cell and one taps block, both controllers in d_cosim
+hemcyc pair: two columns on one bias cell and shared reference and tap lines, both controllers in d_cosim
 
 * run by benches/pair.py, which sets with_b and column B's pixel levels and reads the files that
 * the run writes for column A (and for B when it is there)
@@ -62,8 +62,12 @@ vstart start0 0 pwl(0 0 510n 0 510.2n {vdd} 560n {vdd} 560.2n 0)
 rstart start0 start 50
 vcal cal_req 0 0
 
-* the pair's own taps block; its tap lines run through both columns
-xtaps clk tap1 tap2 vddd 0 taps
+* tap1 and tap2 from one pair of sources at the same delays as the column's benches, over the
+* lines of both columns; the taps bench shows the taps block meeting them with a pair's load
+.param clk_first=0
+.include $ROOT/build/benches/taps.inc
+btap1 tap1 0 v={vdd}*v(tap1_unit)
+btap2 tap2 0 v={vdd}*v(tap2_unit)
 cw_tap1 tap1 0 10f
 xl9 tap1 tap1_b pitch
 cw_tap1b tap1_b 0 10f
