@@ -15,6 +15,12 @@ before the repairs were built. R29 to R31 come from a reading after the real-num
 They were seen in a clean clone's CI of the column with the extracted amp and the model, in scratch
 runs of adc_dc's deck, and in model ramps on the parameter files of the 30 mismatch samples.
 
+R32 to R36 come from a reading of the pair of columns before it was built (the bias cell out of the
+column and shared by two columns, one taps block for both, both controllers in one d_cosim
+instance). They were worked with scratch runs of the taps bench with a second column's load, an
+.op and .ac of the bias cell alone, and one run of adc_dc's deck at +0.32 V and tt that saved the
+bias and reference lines. R37 comes from the timing of the routed controller (ctrl_flow).
+
 R28 comes from a reading of the OTA's change when amp was drawn (feedback devices of the FVF at
 1.2/0.3 um, the extracted amp in every bench, two antiparallel load capacitors between the
 outputs). It was worked with scratch runs of ota_settle and ota_pm at ss_cold, ss_hot, ff_hot and
@@ -296,7 +302,7 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - P resets with W, and the testbench drives the taps.
      - ``ctrl_seq_tb`` (unknown outputs after reset)
      - done: ctrl_seq_tb checks for unknown outputs after reset, and ctrl_reset finds none (CI of
-       ce60af3). The controller's flow script is not built yet.
+       ce60af3). The routed controller's timing is R37.
    * - R28
      - minor
      - The open headroom item named only xmba and xmbb at ss_cold, while at ff_hot the least device
@@ -344,3 +350,67 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        limit
      - measured: 2.8 to 102.5 mV over the 30 samples, 13 of them above 20 mV (signoff run of
        08c13b4). The repair is open in the pending list.
+   * - R32
+     - serious
+     - One taps block on two columns misses the column's timing at ss_cold: the gap from tap1 to
+       tap2 grows from 0.52 to 0.62 ns (0.72 ns with three columns), against 0.6 ns. The taps
+       bench loaded one column, so no row saw it.
+     - tap2 counts from a lightly loaded copy of tap1's cell and a buffer drives its lines. The
+       taps bench carries a pair's load, and one taps block serves one pair of columns.
+     - ``taps`` (tap1_delay and tap2_gap at every corner, far column of a pair)
+     - done: tap1 0.415 to 0.578 ns and the gap 0.335 to 0.483 ns over the three corners
+       (signoff run of 00b2209)
+   * - R33
+     - serious
+     - Column A at +0.32 V sits at a level of 920.955, 0.045 LSB under a code edge, so the code
+       difference reads 1 for a crosstalk of 0.05 LSB and 0 for one of -0.95 LSB.
+     - A converts +0.3196 V, near the middle of code 920, and the change of its continuous level
+       is printed beside the code.
+     - ``pair`` (xtalk_lsb and xtalk_level_lsb)
+     - done: A's level is 920.44 alone and 920.45 beside B (signoff sim pair on b0eeea0)
+   * - R34
+     - moderate
+     - A's code against A alone mixes the loading of the shared lines and B's signal-independent
+       kicks with the crosstalk that follows B's signal, and B's step adds nothing over a dc input
+       near full scale, since its current flows into vcmi and B's own column line.
+     - B steps from -0.398 to +0.398 V, so its residues are large in most cycles. A run with B
+       at 0 V separates the part that follows B's signal.
+     - ``pair``, and the three-run ``signoff sim pair`` on 8889064
+     - done: +0.0045 LSB beside the stepped B against A alone, -0.0007 LSB between a quiet and a
+       stepped B (signoff sim pair on 8889064). The quiet run is not in CI (design notes, Pair of
+       columns).
+   * - R35
+     - moderate
+     - The plan's CPU estimate took the delay cells' cost from 14 clocks, not from a whole
+       conversion, and the base from the later CI. The reading gave 19 to 26 CPU-minutes for the
+       pair and a 13 to 17 minute job.
+     - The pair bench is listed first, CPU is recorded from one pair run, and the quiet run stays
+       out of CI.
+     - CPU of ``signoff sim pair`` and of the clean clone's CI
+     - done: 567, 1244 and 1260 s of CPU for the three runs with the taps block (signoff sim pair
+       on 8889064). The pair's row comes last in the locked limits, so its runs start about 9
+       minutes into CI, and the stepped run alone would have ended past 30 minutes. The pair now
+       takes tap1 and tap2 from the column benches' sources, and its two runs took 289 and 586 s
+       (signoff sim pair on b0eeea0).
+   * - R36
+     - minor
+     - The pair says nothing about an array: each column adds 41 fF on vcasn and 103 fF on vcasp,
+       whose lines have 57 and 71 kOhm, so at about 20 columns on one bias cell roughly 40 mV of
+       the clock's kick would remain at the strobe (estimate).
+     - The datasheet states that the crosstalk figure covers a pair on one bias cell and does not
+       claim an array.
+     - datasheet
+     - done: no number of columns for one bias cell is given beyond the pair
+   * - R37
+     - serious
+     - In the routed controller the moves at clk's edge reach sw 1.33 ns after clk at the kit's
+       slow corner, while tap1 may come 0.3 ns after clk and reaches sw about 0.46 ns later, so a
+       free plate can open with its summing plate. P takes W at tap2, whose tree is 0.26 ns
+       shorter than clk's, and misses by 0.30 ns at the slow corner with tap2 at its earliest. The
+       column's benches do not see it, since the controller runs in d_cosim with 0.45 ns
+       delays.
+     - Open the summing plates from clk through gates as the free plates are opened by tap1, with
+       W registered half a clock earlier, and balance the trees of clk and tap2.
+     - ``ctrl_flow`` (logic_slack)
+     - open: -1.08 ns at the slow corner and -0.32 ns at the fast corner (signoff run of
+       00b2209). The change is not built, and logic_slack stays in the pending list.

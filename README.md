@@ -18,11 +18,14 @@ gives two decisions per cycle, and the controller combines them as B1 + (B0 >> 1
            Ccol  ===      |  xp/xm               ^ outp/outm          |
                           v                      |                    v
  vcm vcmi vrefp vrefm -> [ amp ] class-AB OTA with FVF bias + SC CMFB   [ cmp15 ] two latches -> h, l
- ibias (5 uA) -------> [ bias ] mirror, cascode levels, vbcm replica                |  <- tap2
+ bias lines ---------->  ^ ibias vcasn vcasp vbcm                                |  <- tap2
                           ^ sw[31:0], rf, cmp_en                                  v
  clk, tap1, tap2,      hemcyc_ctrl (SystemVerilog, in ngspice through d_cosim and Verilator)
  rst_n, start,
  cal_req ------------> phase sequencer | combination | offset register -> code[9:0], valid, busy
+
+ array's edge: [ bias ] mirror from ibias (5 uA), cascode levels, vbcm replica, for a group of columns
+               [ taps ] tap1 and tap2 from clk, for a pair of columns
 ```
 
 ## Results
@@ -31,12 +34,13 @@ amp (the OTA with its CMFB) is drawn and extracted (capacitance only), and every
 column simulates that extraction; bias, swnet, cmp15 and taps are schematics with estimated wire
 loads. The Source column says which: "extracted amp" means the run holds the extracted amp with the
 other blocks as schematics, "schematic" means no extracted block took part. The run is named beside
-each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit 811f1c0, "make record-..."
-is the recorded run of the commit named. "model" means the real-number model, with its parameters
+each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit 811f1c0, and a `signoff run`
+of 00b2209 (bias cell out of the column) gave the same value for every such row, "run" is that
+`signoff run` of 00b2209, and "make record-..." or "signoff sim" is the recorded run of the commit
+named. "model" means the real-number model, with its parameters
 from block simulations of the extracted amp and the other blocks' schematics at the same corner or
 mismatch sample in the same run. The column's benches drive tap1 and tap2 0.42 and 0.82 ns after
-clk at every corner. Rows that are not met yet, and parts not built, are listed in signoff/pending
-with their reasons.
+clk at every corner. Rows that are not met yet are listed in signoff/pending with their reasons.
 
 | Figure | Value | Limit | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -56,7 +60,8 @@ with their reasons.
 | OTA offset, sigma of 30 samples (printed) | 3.9 mV | none | tt | extracted amp | ota_offset, CI |
 | Comparator threshold error, mean magnitude plus 3 sigma of 30 samples | 15.9 mV high, 21.0 mV low | 60 mV | ss_cold (worst) | schematic | cmp_thr, CI |
 | Same at the common-mode row's extremes (vcm +/- 20 mV) | 26.4 mV high, 31.8 mV low | 60 mV | ss_cold | schematic | cmp_thr, make record-cmp-cm on e2ca98f |
-| Delay of tap1 after clk and of tap2 after tap1, rising and falling edges, one column's load | 0.38 to 0.53 ns and 0.38 to 0.54 ns | 0.3 to 0.6 ns, project rows | tt, ss_cold, ff_hot | schematic | taps, CI |
+| Delay of tap1 after clk and of tap2 after tap1, rising and falling edges, a pair's load, far column | 0.415 to 0.578 ns and 0.335 to 0.483 ns | 0.3 to 0.6 ns, project rows | tt, ss_cold, ff_hot | schematic | taps, run |
+| Crosstalk: column A at +0.3196 V beside column B stepped from -0.398 to +0.398 V, one bias cell, against A alone | code 920 in both (xtalk_lsb 0), level +0.0037 LSB (920.44 to 920.45) | none, stretch | tt | extracted amp | pair, signoff sim on b0eeea0 |
 | Codes with the taps at the ends of their requirement, +0.32 V | 920 (level 920.70) with late taps at ss_cold, 921 (921.31) with early taps at ff_hot | within 3 LSB | ss_cold, ff_hot | extracted amp | adc_dc, make record-taps-ends on 08c13b4 |
 | Input sampling error on C2, worst previous residue | 0.35 LSB (0.27 at tt) | 0.5 LSB, project row | ff_hot | schematic | sampling, CI |
 | Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.23 fC on C1, 0.31 fC on CR1 and CR2 at ff_hot (0.077 and 0.18 fC at ss_cold); strobe ends 0.14 ns after the summing gates cross at ff_hot | none | ff_hot, ss_cold | schematic | inject, make record-inject on 92d0f7d, with the taps still inside the column |
@@ -73,8 +78,11 @@ with their reasons.
 | SNDR, 4096 conversions of a sine at 118.5 kHz | 52.5 dB (53.0 at ss_cold, 51.0 at ff_hot) | 56 dB, stretch (missed) | tt | model | model, CI |
 | Controller testbench around the model (calibration, range, back-to-back, cal_req and reset mid-conversion) | 0 failures | 0 | | model and RTL | ctrl_tb, CI |
 | Reset test, outputs unknown after reset | 0 | 0 | | RTL, Icarus | ctrl_reset, CI |
+| Controller through the stock OpenROAD flow: routing, antenna and DRC violations | 0 (961 cells, 34584 um2 of core) | 0 | kit's slow and fast Liberty | routed controller | ctrl_flow, run |
+| Controller slack with a 5 % derate, setup and hold | setup -1.08 ns (slow), -0.32 ns (fast), hold +0.27 and +0.10 ns | 0 ns (missed, see pending) | kit's slow and fast Liberty | routed controller | ctrl_flow, run |
 | Planted faults: C2's p-side input switch on vinm; xmfa gated from xp in the layout; the latch's reference pair 3 um wide; the calibration average shifted by one bit | caught by sampling_error (every corner, 512 LSB), by LVS, by dnl (every corner, 132 to 150 LSB) and by logic_bench (183 failures) | caught | | | CI |
 | Clean-clone CI | 17.6 min wall, 119 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (19 of 21) | 25 min and 200 CPU-minutes | | | .ci/run of 811f1c0 |
+| CPU time of the pair bench (A alone and the pair, in parallel) | 289 and 586 s | | tt | | pair, signoff sim on b0eeea0 |
 
 The layout of amp (layout/amp.py, `make layout`) puts the input pair and its flipped voltage
 followers in a common centroid of wells A | B B | A with dummies, interdigitates the mirrors, and
@@ -83,24 +91,13 @@ the script draws (`make layout-png` copies it).
 
 ![amp layout](doc/amp_layout.png)
 
-## Ports
+## Datasheet
 
-| Port | Direction | Level |
-|---|---|---|
-| vdda, vss | supply | 1.14 to 1.26 V (OTA, CMFB, bias, comparator latches) |
-| vddd | supply | as vdda (switch drivers, comparator logic) |
-| vinp, vinm | input | vcm +/- vid/2, vid from -0.4 to 0.4 V |
-| vcm, vcmi, vrefp, vrefm | input | 0.6, 0.45, 0.8, 0.4 V |
-| ibias | input | 5 uA into the bias mirror |
-| tap1, tap2 | input | vddd logic, delayed copies of clk made once at the array's edge (circuit/taps.sp, two kit delay cells) and routed with it; tap1's rising edge 0.3 to 0.6 ns after clk's, tap2's 0.3 to 0.6 ns after tap1's, falling edges likewise |
-| clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz; after rst_n rises the column counts 16 clocks before busy can rise, and a start or cal_req that comes during the count is held until it ends; cal_req starts the calibration (16 conversions of the shorted input) |
-| code[9:0], valid, busy | output | vddd logic; code is offset binary, valid for one clock after the last PHC |
-
-The offset register (10 bits, two's complement, quarter LSB, -512 to +511, cleared by rst_n) takes
-the mean offset of the 16 calibration codes against 511.25, and every later code is the raw code
-less the register rounded to whole LSBs, clipped to 0 and 1023. The switch network, its control
-word, the phase table and the calibration's timing are in doc/switches.md. The review of the
-plan is doc/design_review.rst and the design failures met so far are in doc/design_notes.md.
+doc/datasheet.md is the reference manual: blocks, ports, timing, the calibration register,
+operating conditions, every row with its limit, figure and run, the main curves, the layout and
+the open items. The switch network, its control word and the phase table are in doc/switches.md,
+the review of the plan is doc/design_review.rst, and the design failures met so far are in
+doc/design_notes.md.
 
 ## Use
 

@@ -513,3 +513,45 @@ delay and P's setup time, and the slack is -0.30 ns at the slow corner and +0.19
 corner (same run). With the benches' 0.82 ns it is still -0.08 ns at the slow corner (a timing
 session on the same layout). A missed edge would close every closing switch one clock late. Equal
 latencies for the two trees, or a later lower bound for tap2, would meet it. Neither is built.
+
+## Pair of columns
+
+**One taps block on two columns at ss_cold.** With both columns' tap lines on the two delay cells,
+the gap from tap1 to tap2 grew from 0.52 to 0.62 ns at ss_cold (0.72 ns with three columns), over
+the 0.6 ns that a column allows, because the second cell drove the lines and the first cell's
+output slowed with the second column's inputs (scratch runs of the taps bench with a second
+column's load). tap2 now counts from a copy of tap1's cell that carries no line, and a buf_2 drives
+the tap2 lines. With a pair's load at the far column the taps bench gives tap1 0.415 to 0.578 ns
+and the gap 0.335 to 0.483 ns over tt, ss_cold and ff_hot (signoff run of 00b2209). A taps block serves one pair of columns.
+
+**Two d_cosim instances crash ngspice.** A deck with two instances of the controller stopped with a
+segmentation fault after "Duplicate value 1 in cm_irreversible()", also with the second instance
+loading a copy of the library under another name. ngspice's Verilator shim frees its
+VerilatedContext when setup returns and keeps the last outputs in static arrays, so a second
+instance writes over the first. Both controllers of the pair are one Verilator model
+(rtl/hemcyc_pair_cosim.sv) in one d_cosim instance, with each output vector at 32 bits or fewer.
+
+**Crosstalk figure on a code edge.** The first choice of A's input, +0.32 V, puts A's level at
+920.955, 0.045 LSB under a code edge, so any crosstalk above 0.05 LSB would have read as a whole
+code and a larger one below it as none. Column A converts +0.3196 V, near the middle of code 920,
+and the change of its continuous level is printed beside the code.
+
+**CPU time of the pair.** Three runs at tt (A alone, B quiet at 0 V, B stepped from -0.398 to
++0.398 V) took 567, 1244 and 1260 s of CPU and 21 minutes of wall time (signoff sim pair on
+8889064). Each run spends about 200 000 Newton iterations against 115 000 for adc_dc with its taps
+from sources, because the delay cells' slow internal nodes set the time step, and the second column
+doubles the cost of each iteration. A's code was 920 in all three runs, and its level moved by
++0.0045 LSB beside the stepped B and by -0.0007 LSB between the quiet and the stepped B, so the part
+of the crosstalk that follows B's signal is below the 0.006 LSB by which 0.5 ns controller edges
+alone moved the level (Simulation time). The
+bench now runs only A alone and beside the stepped B, since the quiet run took 21 CPU-minutes for
+a figure that the stepped run already bounds.
+
+**The pair started too late in CI.** signoff queues a run in the order of its rows, and the pair's
+row is the last of the locked limits, so in a whole `signoff run` of 00b2209 on 8 cores the pair
+began 12 minutes after the start and would have ended after about 33 minutes. The taps block
+doubled each run's Newton iterations, so the pair now drives both columns' tap lines from the
+sources that every column bench uses (0.42 and 0.82 ns after clk), and the taps bench shows the
+taps block meeting the requirement with a pair's load at every corner. The two runs took 289 and
+586 s of CPU, and A's level moved by +0.0037 LSB beside the stepped B (signoff sim pair on
+b0eeea0), against +0.0045 LSB with the taps block.

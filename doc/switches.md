@@ -107,7 +107,7 @@ before busy can rise. A start or cal_req that arrives during the count is held u
 
 The controller registers the word W at the rising clock edge and copies it into a second register P
 at the rising edge of tap2. tap1 and tap2 are delayed copies of clk, made once at the array's edge
-by the taps block (two kit delay cells, tap1 from clk and tap2 from tap1) and routed to every column
+by the taps block (kit delay cells and a buffer) and routed to every column
 with the clock. The outputs move in three ordered instants after each rising edge.
 
 | Instant | Switches that move | Output |
@@ -124,13 +124,16 @@ summing plates of C1, CR1 and CR2 have opened.
 
 A column needs tap1's edges 0.3 to 0.6 ns after clk's and tap2's 0.3 to 0.6 ns after tap1's. The
 lower bound keeps the free plates' openings behind the summing plates' and the closings behind both,
-and the upper bound keeps the settling time of each phase. The taps block meets this with one
-column's load (taps bench, rising and falling edges, signoff sim on 08c13b4):
+and the upper bound keeps the settling time of each phase.
+
+The taps block serves one pair of columns. tap2 counts from a copy of tap1's delay cell that
+carries no line, and a buffer drives the tap2 lines, so the gap does not grow with the load. With a
+pair's load, at the far column (taps bench, rising and falling edges, signoff run of 00b2209):
 
 | Delay (50 %) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| clk to tap1 | 0.43 to 0.44 ns | 0.50 to 0.53 ns | 0.38 to 0.39 ns |
-| tap1 to tap2 | 0.42 to 0.43 ns | 0.52 to 0.54 ns | 0.38 ns |
+| clk to tap1 | 0.46 to 0.48 ns | 0.55 to 0.58 ns | 0.42 ns |
+| tap1 to tap2 | 0.37 to 0.39 ns | 0.45 to 0.48 ns | 0.34 ns |
 
 The column's benches drive tap1 and tap2 at 0.42 and 0.82 ns after clk at every corner.
 
@@ -142,31 +145,6 @@ the refresh switches of the CMFB.
 
 ## Calibration
 
-A calibration is 16 back-to-back conversions of the shorted input. busy rises at the first PH1 and
-stays high until the offset register is written, at the edge that ends the last PHC of the 16th
-conversion. valid is not asserted for these conversions and code keeps its value.
-
-The raw code of a conversion is B1 + (B0 >> 1) before any correction. The 16 raw codes are summed and
-the register takes their mean offset in quarter LSBs, which is floor((sum - 8180 + 2) / 4) saturated
-to the register's range. The reference of 511.25 is the mean code of an offset-free column at zero
-input once noise spreads its codes, since a zero input lies 0.75 LSB into code 511. Every code delivered after that is
-the raw code minus floor((offset + 2) / 4), clipped to 0 and 1023.
-
-| Register | Width | Unit | Range | Reset value | Rounding |
-|---|---|---|---|---|---|
-| offset | 10 bits, two's complement | quarter LSB | -512 to +511 | 0 | halves upward, for the mean and again for the correction in whole LSBs |
-
-start and cal_req are sampled at rising edges. A request that cannot be served at once is held, and
-when both wait the calibration goes first.
-
-| State | start | cal_req |
-|---|---|---|
-| start-up count | held | held |
-| idle | conversion begins | calibration begins |
-| conversion, before its last PHC | ignored | held |
-| last PHC of a conversion | next conversion begins at once | calibration begins at once |
-| calibration | held, served once the register is written | ignored |
-
-The code of a conversion during which cal_req arrived is still delivered with valid, and the
-calibration follows without an idle clock. rst_n clears the register, drops a calibration in progress
-and clears every held request.
+A calibration conversion differs from a normal one only in PH1 and PH2 (see Phases). The sequence of
+16 conversions, the offset register and the handling of start and cal_req are in the datasheet,
+section Calibration.

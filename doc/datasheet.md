@@ -1,0 +1,208 @@
+# hemcyc datasheet
+
+hemcyc is a 10-bit cyclic ADC for the columns of a CMOS image sensor, on IHP SG13G2 with the 1.2 V
+sg13_lv devices and cap_cmim capacitors. Each column converts its pixel's differential level in
+84 clocks of 20 MHz (4.2 us). It follows the ratio-independent and gain-insensitive algorithmic
+scheme of Hong, Mo and Kim, "Capacitor Ratio-Independent and Op-Amp Gain-Insensitive Algorithmic
+ADC for CMOS Image Sensor", section II.1. One class-AB amplifier does all the work of a cycle with
+equal capacitors of 300 fF. Charge is returned between capacitors, so the residue does not depend
+on their ratio, and a correction capacitor in series with the summing node stores the amplifier's
+input error in one phase and cancels it in the next, so the residue error falls as 1/A^2. A 1.5-bit
+comparator gives two decisions a cycle, and a start-up calibration removes the column's offset.
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| amp | circuit/ota.sp, circuit/cmfb.sp, circuit/amp.sp | fully differential class-AB OTA whose input pair is biased through flipped voltage followers, with a switched-capacitor CMFB; drawn and extracted |
+| swnet | circuit/swnet.sp | C1, C2, C3, C4, CR1, CR2 and Cc on each side, transmission-gate switches and their drivers |
+| cmp15 | circuit/latch.sp, circuit/cmp15.sp | two dynamic latches with thresholds of plus and minus Vref/4 from input-pair width ratios |
+| hemcyc_ctrl | rtl/hemcyc_ctrl.sv | phase sequencer, combination B1 + (B0 >> 1), offset register |
+| bias | circuit/bias.sp | mirror from ibias, cascode levels and the CMFB reference vbcm, one for each group of columns |
+| taps | circuit/taps.sp | tap1 and tap2 from clk, two kit delay cells and a copy, one for each pair of columns |
+
+adc_core (circuit/adc_core.sp) is one column: amp, swnet and cmp15. The bias cell and the taps
+block sit at the array's edge and are routed to the columns. The switch network, its control word
+and the phase table are described in the switch network reference (doc/switches.md).
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| vdda, vss | supply | 1.14 to 1.26 V (OTA, CMFB, bias, comparator latches) |
+| vddd | supply | as vdda (switch drivers, comparator logic, controller) |
+| vinp, vinm | input | vcm +/- vid/2, vid from -0.4 to 0.4 V, from the pixel's source follower |
+| vcm, vcmi, vrefp, vrefm | input | 0.6, 0.45, 0.8 and 0.4 V |
+| ibias | input | 5 uA into the bias cell |
+| ibias, vcasn, vcasp, vbcm | bias lines | from the bias cell to every column |
+| clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz at 50 % duty |
+| tap1, tap2 | input | vddd logic, from the taps block |
+| code[9:0], valid, busy | output | vddd logic, code in offset binary |
+
+Vref is vrefp - vrefm = 0.4 V, full scale is 0.8 V peak to peak differential, and an LSB is
+0.78 mV. A dc input vid gives the ideal code floor(511.75 + vid / LSB), clipped to 0 and 1023.
+
+## Timing
+
+After rst_n rises the column counts 16 clocks, refreshing the CMFB every other clock, before busy
+can rise. A start or cal_req that arrives during the count is held until it ends. A conversion
+runs PH1 to PH3 once and PH4 to PHC nine times, one clock each, so it takes 84 clocks. busy rises at
+the first PH1, and the code is valid for one clock after the last PHC. A start during the last PHC
+begins the next conversion at once.
+
+| Clock of the conversion | Phase | Event |
+|---|---|---|
+| 1 | PH1 | begins at the edge that samples start (or ends the count with start held), busy rises |
+| 2, 3 | PH2, PH3 | first decision in the second half of PH3 |
+| 4 to 12 | PH4 to PHC, cycle 1 | decision in the second half of PHC |
+| 13 to 84 | cycles 2 to 9 | as cycle 1 |
+| after 84 | | code and valid from the edge that ends clock 84, valid for one clock, busy falls unless a conversion follows |
+
+The switches move in three ordered instants after each rising clock edge. Summing plates open at
+the edge, free plates open at tap1, and every switch closes at tap2. The column needs the
+following from the taps block:
+
+| Edge | Requirement |
+|---|---|
+| tap1 after clk, rising and falling | 0.3 to 0.6 ns |
+| tap2 after tap1, rising and falling | 0.3 to 0.6 ns |
+
+The lower bounds keep each opening ahead of the next move, and the upper bounds keep the settling
+time of each phase. The taps block meets them with a pair of columns on its lines. The controller
+as routed by the stock flow does not yet keep the order of the first two instants (see Open items).
+
+## Calibration
+
+cal_req starts a calibration: 16 back-to-back conversions with both sampling capacitors on vcm.
+busy stays high until the offset register is written, at the edge that ends the last PHC of the
+16th conversion. valid is not asserted for these conversions. The register takes the mean offset
+of the 16 raw codes against 511.25 in quarter LSBs, floor((sum - 8180 + 2) / 4) saturated to its
+range. Every later code is the raw code less floor((offset + 2) / 4), clipped to 0 and 1023. The
+reference is 511.25 and not 511 because a zero input lies 0.75 LSB into code 511, so an
+offset-free column averages 511.25 once noise spreads its codes.
+
+| Register | Width | Unit | Range | Reset value | Rounding |
+|---|---|---|---|---|---|
+| offset | 10 bits, two's complement | quarter LSB | -512 to +511 | 0 (rst_n) | halves upward, for the mean and again for the correction in whole LSBs |
+
+start and cal_req are sampled at rising edges. A request that cannot be served at once is held,
+and when both wait the calibration goes first.
+
+| State | start | cal_req |
+|---|---|---|
+| start-up count | held | held |
+| idle | conversion begins | calibration begins |
+| conversion, before its last PHC | ignored | held |
+| last PHC of a conversion | next conversion begins at once | calibration begins at once |
+| calibration | held, served once the register is written | ignored |
+
+A conversion during which cal_req arrives still delivers its code with valid, and the calibration
+follows without an idle clock. rst_n clears the register, drops a calibration in progress and
+clears every held request.
+
+## Operating conditions
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.2 V | 27 C | typical |
+| ss_cold | slow | 1.14 V | 0 C | worst case |
+| ff_hot | fast | 1.26 V | 85 C | best case |
+
+## Characteristics
+
+Every row of the specification and every project row, with its limit and the figure that the
+named run gave. "extracted amp" means the run held amp as extracted from its layout (capacitance
+only) with the other blocks as schematics, "schematic" means no extracted block took part, and
+"model" means the real-number model with its parameters from block simulations at the same corner
+or mismatch sample in the same run. "signoff run" is `signoff run signoff/hemcyc.toml` (and
+signoff/amp.toml for amp's own rows) on the commit named.
+
+| Row | Limit | Figure | Corner | Source | Run |
+|---|---|---|---|---|---|
+| dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 1 LSB (codes 102, 511, 920) | tt | extracted amp | signoff run of 00b2209 |
+| dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | signoff run of 00b2209 |
+| supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | signoff run of 00b2209 |
+| settling: residue error 25 ns into PHC, largest residue step | at most 0.2 mV | 0.113 mV | ss_cold | extracted amp | signoff run of 00b2209 |
+| phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | signoff run of 00b2209 |
+| bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | signoff run of 00b2209 |
+| ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | signoff run of 00b2209 |
+| cmp_threshold_hi: +Vref/4 threshold error, mean magnitude plus 3 sigma of 30 samples | +-60 mV | 15.9 mV | ss_cold (worst) | schematic | signoff run of 00b2209 |
+| cmp_threshold_lo: -Vref/4 threshold error, the same | +-60 mV | 21.0 mV | ss_cold (worst) | schematic | signoff run of 00b2209 |
+| model_agreement: \|model code - transistor code\| at -0.32, 0 and +0.32 V | at most 1 LSB | 1 LSB (model 921, transistors 920 at +0.32 V at tt and ss_cold) | tt, ss_cold, ff_hot | model and extracted amp | signoff run of 00b2209 |
+| dnl: largest \|DNL\| of a ramp | at most 0.7 LSB | 0.036 LSB | tt, ss_cold, ff_hot | model | signoff run of 00b2209 |
+| missing_codes | none | none | tt, ss_cold, ff_hot | model | signoff run of 00b2209 |
+| offset_calibrated: zero-input offset after calibration, sigma of 30 samples | at most 0.5 LSB | 0.28 LSB | tt | model | signoff run of 00b2209 |
+| offset_uncalibrated: the same before calibration (printed) | none | 0.67 LSB | tt | model | signoff run of 00b2209 |
+| noise: input-referred thermal noise, an estimate from .noise and kT/C (stretch) | at most 0.5 LSB rms | 0.79 LSB (0.75 at ss_cold, 0.97 at ff_hot), missed | tt | model | signoff run of 00b2209 |
+| sndr: sine at 118.5 kHz (stretch) | at least 56 dB | 52.5 dB (53.0 at ss_cold, 51.0 at ff_hot), missed | tt | model | signoff run of 00b2209 |
+| logic_bench: controller testbench around the model, failed checks | 0 | 0 |  | model and RTL | signoff run of 00b2209 |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 |  | RTL | signoff run of 00b2209 |
+| logic_route: routing, antenna and DRC violations of the routed controller | 0 | 0 (961 cells, 34584 um2 of core) | kit's slow and fast Liberty | routed controller | signoff run of 00b2209 |
+| logic_slack: worst setup and hold slack, 5 % derate | at least 0 ns | setup -1.08 ns (slow), -0.32 ns (fast), hold +0.27 ns (slow), +0.10 ns (fast), missed | kit's slow and fast Liberty | routed controller | signoff run of 00b2209 |
+| pair_crosstalk: A's code beside B converting a full-scale step, against A alone (stretch) | none | 0 LSB (code 920 alone and beside B, whose code is 1019), level +0.0037 LSB (920.44 to 920.45) | tt | extracted amp | signoff sim pair on b0eeea0 |
+| open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff run of signoff/amp.toml on 00b2209 |
+| amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff run of signoff/amp.toml on 00b2209 |
+| sampling_error (project): charge on C2 against the input, worst previous residue | at most 0.5 LSB | 0.35 LSB (0.27 at tt) | ff_hot | schematic | signoff run of 00b2209 |
+| cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 14.2 mV (4.4 at tt, 4.9 at ff_hot) | ss_cold | extracted amp | signoff run of 00b2209 |
+| phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | signoff run of 00b2209 |
+| cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.5 mV (2.8 to 102.5 mV, 13 samples above 20 mV) | tt | extracted amp | signoff run of 00b2209 |
+| tap1_delay (project): clk to tap1 at the far column of a pair | 0.3 to 0.6 ns | 0.415 to 0.578 ns | tt, ss_cold, ff_hot | schematic | signoff run of 00b2209 |
+| tap2_gap (project): tap1 to tap2 at the far column of a pair | 0.3 to 0.6 ns | 0.335 to 0.483 ns | tt, ss_cold, ff_hot | schematic | signoff run of 00b2209 |
+
+## Typical characteristics
+
+![transfer and DNL](transfer_dnl.png)
+
+Transfer, DNL and INL of the model at tt, from a ramp of 17120 conversions 10 LSB past each end of
+the range (about 16.4 conversions a code). The worst DNL is 0.036 LSB and the worst INL 0.051 LSB.
+Every code gets 16 or 17 hits of the noiseless ramp, so the DNL sits on two levels, and that is the
+ramp's resolution, not the model's DNL.
+
+![spectrum](spectrum.png)
+
+Output spectrum of the model at tt, 4096 conversions of a sine at 118.5 kHz and -0.07 dBFS, 2039
+cycles in the record (238.1 kHz conversion rate): SNDR 52.5 dB, SFDR 73.9 dB. The noise floor is
+the estimate from .noise of the hold networks and kT/C of the sampling events.
+
+![PHC settling](phc_settling.png)
+
+Differential output through PHC at ss_cold with the largest residue step, extracted amp, against
+its final value with PHB and PHC held six clocks. The error is 0.113 mV at the strobe, 25 ns into
+the phase, against 0.2 mV.
+
+![loop gain](loop_gain.png)
+
+Loop gain of the extracted amp in PH3, the heaviest network, at tt, by Tian's method: phase margin
+74.4 degrees at 65.4 MHz for the differential loop and 92.9 degrees at 13.6 MHz for the common-mode
+loop.
+
+The four plots are drawn by doc/plots/plot.py from the runs of `make record-plots` (the model and
+ota_pm at tt, ota_settle at ss_cold) on c9cf01d, whose tree is that of fa41c07. Drawing needs
+matplotlib.
+
+## Layout
+
+![amp layout](amp_layout.png)
+
+amp is drawn by layout/amp.py (`make layout`). The input pair and its flipped voltage followers sit
+in a common centroid of wells A | B B | A with dummies, the mirrors are interdigitated, and the two
+outputs are routed as mirror images about the centre line. The other blocks are schematics with
+estimated wire loads.
+
+## Open items
+
+The rows below are measured and not met. signoff/pending lists them with their reasons.
+
+| Item | Figure | Limit | Run |
+|---|---|---|---|
+| logic_slack: the routed controller opens summing plates up to 1.33 ns after clk, after tap1 may arrive, and P may miss W at tap2 | setup -1.08 ns at the kit's slow corner, -0.32 ns at its fast corner | at least 0 ns | signoff run of 00b2209 |
+| Vds - Vdsat of the FVF feedback devices and the bias replica | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn) at ff_hot | 0.1 V (plan) | make record-op on 0494901 |
+| Output common mode under mismatch | 2.8 to 102.5 mV over 30 samples, 13 above 20 mV | 20 mV, as at the nominal sample | signoff run of 00b2209 |
+| noise and sndr (stretch rows) | 0.79 LSB rms and 52.5 dB at tt | 0.5 LSB and 56 dB | signoff run of 00b2209 |
+
+The column's benches run the controller in d_cosim with 0.4 to 0.5 ns from each input edge to
+its outputs, so they convert as designed. The routed controller does not yet meet that timing.
+
+The crosstalk figure covers two columns on one bias cell. No number of columns for one bias cell
+is given beyond the pair, because each column's clock kick on vcasn and vcasp recovers more slowly
+as columns are added.
