@@ -16,30 +16,28 @@ all: cosim model
 cosim: $(BUILD)/hemcyc_cosim.so $(BUILD)/hemcyc_pair_cosim.so
 
 # vlnggen names its output after a .v source, so with .sv sources it writes ".so". The port
-# order of rtl/hemcyc_ctrl.sp follows the member order of the verilated class, which is
-# checked here because Verilator sorts ports by width.
+# order of the d_cosim instance's subcircuit follows the member order of the verilated class, which
+# is checked here because Verilator sorts ports by width. One column's controller for the column
+# benches, and both controllers of the pair bench in one library for one d_cosim instance.
 $(BUILD)/hemcyc_cosim.so: $(COSIM_SRC) $(PHASE_INC)
-	rm -rf $(BUILD)/cosim
-	mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && $(NGSPICE) vlnggen -- --build-jobs 2 --top-module hemcyc_cosim \
-		-I$(ROOT)/rtl $(COSIM_SRC) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -f $(BUILD)/cosim/.so || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
-	test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(BUILD)/cosim/_obj_dir/inputs.h \
-		$(BUILD)/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,7,0 dout,13,0 dsw,31,0 " \
-		|| { echo "d_cosim port order differs from rtl/hemcyc_ctrl.sp"; exit 1; }
-	mv $(BUILD)/cosim/.so $@
-
-# both controllers of the pair bench in one library, for one d_cosim instance
+$(BUILD)/hemcyc_cosim.so: DIR := $(BUILD)/cosim
+$(BUILD)/hemcyc_cosim.so: PORTS := din,7,0 dout,13,0 dsw,31,0
+$(BUILD)/hemcyc_cosim.so: SUBCKT := rtl/hemcyc_ctrl.sp
 $(BUILD)/hemcyc_pair_cosim.so: $(PAIR_SRC) $(PHASE_INC)
-	rm -rf $(BUILD)/pair-cosim
-	mkdir -p $(BUILD)/pair-cosim
-	cd $(BUILD)/pair-cosim && $(NGSPICE) vlnggen -- --build-jobs 2 --top-module hemcyc_pair_cosim \
-		-I$(ROOT)/rtl $(PAIR_SRC) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	test -f $(BUILD)/pair-cosim/.so || { cat $(BUILD)/pair-cosim/vlnggen.log; exit 1; }
-	test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(BUILD)/pair-cosim/_obj_dir/inputs.h \
-		$(BUILD)/pair-cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "din,9,0 dout_a,13,0 dout_b,13,0 dsw_a,31,0 dsw_b,31,0 " \
-		|| { echo "d_cosim port order differs from rtl/hemcyc_ctrl_pair.sp"; exit 1; }
-	mv $(BUILD)/pair-cosim/.so $@
+$(BUILD)/hemcyc_pair_cosim.so: DIR := $(BUILD)/pair-cosim
+$(BUILD)/hemcyc_pair_cosim.so: PORTS := din,9,0 dout_a,13,0 dout_b,13,0 dsw_a,31,0 dsw_b,31,0
+$(BUILD)/hemcyc_pair_cosim.so: SUBCKT := rtl/hemcyc_ctrl_pair.sp
+
+$(BUILD)/hemcyc_cosim.so $(BUILD)/hemcyc_pair_cosim.so:
+	rm -rf $(DIR)
+	mkdir -p $(DIR)
+	cd $(DIR) && $(NGSPICE) vlnggen -- --build-jobs 2 --top-module $(basename $(notdir $@)) \
+		-I$(ROOT)/rtl $(filter %.sv,$^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $(DIR)/.so || { cat $(DIR)/vlnggen.log; exit 1; }
+	test "$$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$$/\1/p' $(DIR)/_obj_dir/inputs.h \
+		$(DIR)/_obj_dir/outputs.h | tr '\n' ' ')" = "$(PORTS) " \
+		|| { echo "d_cosim port order differs from $(SUBCKT)"; exit 1; }
+	mv $(DIR)/.so $@
 
 # the real-number model around the controller, compiled once for the model's command benches
 model: $(BUILD)/model/model_bench
