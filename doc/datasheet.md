@@ -119,35 +119,35 @@ signoff/amp.toml for amp's own rows) on the commit named.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 1 LSB (codes 102, 511, 920) | tt | extracted amp | signoff run of 00b2209 |
-| dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | signoff run of 00b2209 |
-| supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | signoff run of 00b2209 |
-| settling: residue error 25 ns into PHC, largest residue step | at most 0.2 mV | 0.113 mV | ss_cold | extracted amp | signoff run of 00b2209 |
-| phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | signoff run of 00b2209 |
-| bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | signoff run of 00b2209 |
-| ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | signoff run of 00b2209 |
-| cmp_threshold_hi: +Vref/4 threshold error, mean magnitude plus 3 sigma of 30 samples | +-60 mV | 15.9 mV | ss_cold (worst) | schematic | signoff run of 00b2209 |
-| cmp_threshold_lo: -Vref/4 threshold error, the same | +-60 mV | 21.0 mV | ss_cold (worst) | schematic | signoff run of 00b2209 |
-| model_agreement: \|model code - transistor code\| at -0.32, 0 and +0.32 V | at most 1 LSB | 1 LSB (model 921, transistors 920 at +0.32 V at tt and ss_cold) | tt, ss_cold, ff_hot | model and extracted amp | signoff run of 00b2209 |
-| dnl: largest \|DNL\| of a ramp | at most 0.7 LSB | 0.036 LSB | tt, ss_cold, ff_hot | model | signoff run of 00b2209 |
-| missing_codes | none | none | tt, ss_cold, ff_hot | model | signoff run of 00b2209 |
-| offset_calibrated: zero-input offset after calibration, sigma of 30 samples | at most 0.5 LSB | 0.28 LSB | tt | model | signoff run of 00b2209 |
-| offset_uncalibrated: the same before calibration (printed) | none | 0.67 LSB | tt | model | signoff run of 00b2209 |
-| noise: input-referred thermal noise, an estimate from .noise and kT/C (stretch) | at most 0.5 LSB rms | 0.79 LSB (0.75 at ss_cold, 0.97 at ff_hot), missed | tt | model | signoff run of 00b2209 |
-| sndr: sine at 118.5 kHz (stretch) | at least 56 dB | 52.5 dB (53.0 at ss_cold, 51.0 at ff_hot), missed | tt | model | signoff run of 00b2209 |
-| logic_bench: controller testbench around the model, failed checks | 0 | 0 |  | model and RTL | signoff run of 00b2209 |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 |  | RTL | signoff run of 00b2209 |
-| logic_route: routing, antenna and DRC violations of the routed controller | 0 | 0 (961 cells, 34584 um2 of core) | kit's slow and fast Liberty | routed controller | signoff run of 00b2209 |
-| logic_slack: worst setup and hold slack, 5 % derate | at least 0 ns | setup -1.08 ns (slow), -0.32 ns (fast), hold +0.27 ns (slow), +0.10 ns (fast), missed | kit's slow and fast Liberty | routed controller | signoff run of 00b2209 |
+| dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 1 LSB (codes 102, 511, 920) | tt | extracted amp | signoff run of c84bbba |
+| dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | signoff run of c84bbba |
+| supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | signoff run of c84bbba |
+| settling: residue error 25 ns into PHC, largest residue step | at most 0.2 mV | 0.113 mV | ss_cold | extracted amp | signoff run of c84bbba |
+| phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | signoff run of c84bbba |
+| bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | signoff run of c84bbba |
+| ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | signoff run of c84bbba |
+| cmp_threshold_hi: +Vref/4 threshold error, mean magnitude plus 3 sigma of 30 samples | +-60 mV | 15.9 mV | ss_cold (worst) | schematic | signoff run of c84bbba |
+| cmp_threshold_lo: -Vref/4 threshold error, the same | +-60 mV | 21.0 mV | ss_cold (worst) | schematic | signoff run of c84bbba |
+| model_agreement: \|model code - transistor code\| at -0.32, 0 and +0.32 V | at most 1 LSB | 1 LSB (model 921, transistors 920 at +0.32 V at tt and ss_cold) | tt, ss_cold, ff_hot | model and extracted amp | signoff run of c84bbba |
+| dnl: largest \|DNL\| of a ramp | at most 0.7 LSB | 0.036 LSB | tt, ss_cold, ff_hot | model | signoff run of c84bbba |
+| missing_codes | none | none | tt, ss_cold, ff_hot | model | signoff run of c84bbba |
+| offset_calibrated: zero-input offset after calibration, sigma of 30 samples | at most 0.5 LSB | 0.28 LSB | tt | model | signoff run of c84bbba |
+| offset_uncalibrated: the same before calibration (printed) | none | 0.67 LSB | tt | model | signoff run of c84bbba |
+| noise: input-referred thermal noise, an estimate from .noise and kT/C (stretch) | at most 0.5 LSB rms | 0.79 LSB (0.75 at ss_cold, 0.97 at ff_hot), missed | tt | model | signoff run of c84bbba |
+| sndr: sine at 118.5 kHz (stretch) | at least 56 dB | 52.5 dB (53.0 at ss_cold, 51.0 at ff_hot), missed | tt | model | signoff run of c84bbba |
+| logic_bench: controller testbench around the model, failed checks | 0 | 0 |  | model and RTL | signoff run of c84bbba |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 |  | RTL | signoff run of c84bbba |
+| logic_route: routing, antenna and DRC violations of the routed controller | 0 | 0 (961 cells, 34584 um2 of core) | kit's slow and fast Liberty | routed controller | signoff run of c84bbba |
+| logic_slack: worst setup and hold slack, 5 % derate | at least 0 ns | setup -1.08 ns (slow), -0.32 ns (fast), hold +0.27 ns (slow), +0.10 ns (fast), missed | kit's slow and fast Liberty | routed controller | signoff run of c84bbba |
 | pair_crosstalk: A's code beside B converting a full-scale step, against A alone (stretch) | none | 0 LSB (code 920 alone and beside B, whose code is 1019), level +0.0037 LSB (920.44 to 920.45) | tt | extracted amp | signoff sim pair on b0eeea0 |
-| open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff run of signoff/amp.toml on 00b2209 |
-| amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff run of signoff/amp.toml on 00b2209 |
-| sampling_error (project): charge on C2 against the input, worst previous residue | at most 0.5 LSB | 0.35 LSB (0.27 at tt) | ff_hot | schematic | signoff run of 00b2209 |
-| cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 14.2 mV (4.4 at tt, 4.9 at ff_hot) | ss_cold | extracted amp | signoff run of 00b2209 |
-| phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | signoff run of 00b2209 |
-| cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.5 mV (2.8 to 102.5 mV, 13 samples above 20 mV) | tt | extracted amp | signoff run of 00b2209 |
-| tap1_delay (project): clk to tap1 at the far column of a pair | 0.3 to 0.6 ns | 0.415 to 0.578 ns | tt, ss_cold, ff_hot | schematic | signoff run of 00b2209 |
-| tap2_gap (project): tap1 to tap2 at the far column of a pair | 0.3 to 0.6 ns | 0.335 to 0.483 ns | tt, ss_cold, ff_hot | schematic | signoff run of 00b2209 |
+| open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff run of signoff/amp.toml on c84bbba |
+| amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff run of signoff/amp.toml on c84bbba |
+| sampling_error (project): charge on C2 against the input, worst previous residue | at most 0.5 LSB | 0.35 LSB (0.27 at tt) | ff_hot | schematic | signoff run of c84bbba |
+| cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 14.2 mV (4.4 at tt, 4.9 at ff_hot) | ss_cold | extracted amp | signoff run of c84bbba |
+| phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | signoff run of c84bbba |
+| cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.5 mV (2.8 to 102.5 mV, 13 samples above 20 mV) | tt | extracted amp | signoff run of c84bbba |
+| tap1_delay (project): clk to tap1 at the far column of a pair | 0.3 to 0.6 ns | 0.415 to 0.578 ns | tt, ss_cold, ff_hot | schematic | signoff run of c84bbba |
+| tap2_gap (project): tap1 to tap2 at the far column of a pair | 0.3 to 0.6 ns | 0.335 to 0.483 ns | tt, ss_cold, ff_hot | schematic | signoff run of c84bbba |
 
 ## Typical characteristics
 
@@ -177,7 +177,7 @@ Loop gain of the extracted amp in PH3, the heaviest network, at tt, by Tian's me
 loop.
 
 The four plots are drawn by doc/plots/plot.py from the runs of `make record-plots` (the model and
-ota_pm at tt, ota_settle at ss_cold) on c9cf01d, whose tree is that of fa41c07. Drawing needs
+ota_pm at tt, ota_settle at ss_cold) on the tree of fa41c07. Drawing needs
 matplotlib.
 
 ## Layout
@@ -195,10 +195,10 @@ The rows below are measured and not met. signoff/pending lists them with their r
 
 | Item | Figure | Limit | Run |
 |---|---|---|---|
-| logic_slack: the routed controller opens summing plates up to 1.33 ns after clk, after tap1 may arrive, and P may miss W at tap2 | setup -1.08 ns at the kit's slow corner, -0.32 ns at its fast corner | at least 0 ns | signoff run of 00b2209 |
+| logic_slack: the routed controller opens summing plates up to 1.33 ns after clk, after tap1 may arrive, and P may miss W at tap2 | setup -1.08 ns at the kit's slow corner, -0.32 ns at its fast corner | at least 0 ns | signoff run of c84bbba |
 | Vds - Vdsat of the FVF feedback devices and the bias replica | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn) at ff_hot | 0.1 V (plan) | make record-op on 0494901 |
-| Output common mode under mismatch | 2.8 to 102.5 mV over 30 samples, 13 above 20 mV | 20 mV, as at the nominal sample | signoff run of 00b2209 |
-| noise and sndr (stretch rows) | 0.79 LSB rms and 52.5 dB at tt | 0.5 LSB and 56 dB | signoff run of 00b2209 |
+| Output common mode under mismatch | 2.8 to 102.5 mV over 30 samples, 13 above 20 mV | 20 mV, as at the nominal sample | signoff run of c84bbba |
+| noise and sndr (stretch rows) | 0.79 LSB rms and 52.5 dB at tt | 0.5 LSB and 56 dB | signoff run of c84bbba |
 
 The column's benches run the controller in d_cosim with 0.4 to 0.5 ns from each input edge to
 its outputs, so they convert as designed. The routed controller does not yet meet that timing.

@@ -502,7 +502,7 @@ edge at the kit's slow corner and 0.57 ns at its fast corner, 5 % derate include
 tree and 0.28 ns from clock to output at the slow corner). tap1 may come 0.3 ns after clk and
 reaches sw 0.46 ns later at the slow corner and 0.20 ns later at the fast corner, so the order is
 lost at both corners. Against tap1's edge at the port the slack is -1.08 and -0.32 ns (ctrl_flow,
-signoff sim on 0e39073). The order would hold by construction if the summing plates opened on clk
+signoff run of c84bbba). The order would hold by construction if the summing plates opened on clk
 itself, as the free plates open on tap1, with W registered half a period earlier. A later lower
 bound for tap1 would instead take settling time from every phase. Neither is built.
 
@@ -554,4 +554,9 @@ doubled each run's Newton iterations, so the pair now drives both columns' tap l
 sources that every column bench uses (0.42 and 0.82 ns after clk), and the taps bench shows the
 taps block meeting the requirement with a pair's load at every corner. The two runs took 289 and
 586 s of CPU, and A's level moved by +0.0037 LSB beside the stepped B (signoff sim pair on
-b0eeea0), against +0.0045 LSB with the taps block.
+b0eeea0), against +0.0045 LSB with the taps block. In a whole `signoff run` of c84bbba on 8 cores,
+with only a build, the unit tests and signoff/amp.toml of another checkout beside it for about a
+minute while the pair ran, the pair began 11.1 minutes after the start, its two runs took 218 and
+465 s of CPU, the rows ended after 19.0 minutes and the planted faults after 20.6 minutes; of the
+105 CPU-minutes, adc_dc took 38, model_offset 24, the pair 11, cmp_thr 10 and ota_pm 7 (CPU of
+each tool process, sampled every 2 s).
