@@ -76,7 +76,7 @@ flow:
 
 clean:
 	rm -rf $(BUILD)/cosim $(BUILD)/hemcyc_cosim.so $(BUILD)/pair-cosim $(BUILD)/hemcyc_pair_cosim.so $(BUILD)/model \
-		$(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches $(BUILD)/layout $(BUILD)/flow $(BUILD)/test
+		$(BUILD)/rtl-test $(BUILD)/cosim-smoke $(BUILD)/benches $(BUILD)/layout $(BUILD)/flow
 
 # bench includes made from the phase table
 BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \
@@ -138,18 +138,13 @@ $(BUILD)/layout/amp.gds: layout/amp.py
 layout-png: $(BUILD)/layout/amp.gds
 	cp $(BUILD)/layout/amp.png doc/amp_layout.png
 
-# every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-# the configurations run side by side, each into its own log, which is printed once both end
+# every configuration in signoff/, whole, one after the other; only SIGNOFF PASS is signed off
 test:
 	$(MAKE) -j4 cosim model benches layout
 	$(MAKE) -j3 unit rtl-test cosim-smoke
 	@echo "open items, from signoff/pending:"; cat signoff/pending
-	@mkdir -p $(BUILD)/test; status=0; jobs=""; \
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		signoff run $$config > $(BUILD)/test/$$(basename $$config .toml).log 2>&1 & jobs="$$jobs $$!:$$config"; done; \
-	for job in $$jobs; do wait $${job%%:*} || status=1; config=$${job#*:}; \
-		echo "== signoff run $$config"; cat $(BUILD)/test/$$(basename $$config .toml).log; done; \
-	exit $$status
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		signoff run $$config || status=1; done; exit $$status
 
 # recorded runs, outside CI; results go to doc/design_notes.md
 .PHONY: record-b2b record-ron record-leak record-inject

@@ -559,4 +559,6 @@ with only a build, the unit tests and signoff/amp.toml of another checkout besid
 minute while the pair ran, the pair began 11.1 minutes after the start, its two runs took 218 and
 465 s of CPU, the rows ended after 19.0 minutes and the planted faults after 20.6 minutes; of the
 105 CPU-minutes, adc_dc took 38, model_offset 24, the pair 11, cmp_thr 10 and ota_pm 7 (CPU of
-each tool process, sampled every 2 s).
+each tool process, sampled every 2 s). A whole `signoff run` of signoff/amp.toml took 11 s
+of wall time and 28 s of CPU on c84bbba, so `make test` runs the two configurations one after the
+other.
