@@ -81,7 +81,7 @@ clk at every corner. Rows that are not met yet are listed in signoff/pending wit
 | Controller through the stock OpenROAD flow: routing, antenna and DRC violations | 0 (961 cells, 34584 um2 of core) | 0 | kit's slow and fast Liberty | routed controller | ctrl_flow, run |
 | Controller slack with a 5 % derate, setup and hold | setup -1.08 ns (slow), -0.32 ns (fast), hold +0.27 and +0.10 ns | 0 ns (missed, see pending) | kit's slow and fast Liberty | routed controller | ctrl_flow, run |
 | Planted faults: C2's p-side input switch on vinm; xmfa gated from xp in the layout; the latch's reference pair 3 um wide; the calibration average shifted by one bit | caught by sampling_error (every corner, 512 LSB), by LVS, by dnl (every corner, 132 to 150 LSB) and by logic_bench (183 failures) | caught | | | CI |
-| Clean-clone CI | 21.7 min wall, 113 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (20 of 21, logic_slack pending) | 25 min and 200 CPU-minutes | | | .ci/run of e193e50 |
+| Clean-clone CI | 23.5 min wall, 118 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (20 of 21, logic_slack pending) | 25 min and 200 CPU-minutes | | | .ci/run of d64b2d5 |
 | CPU time of the pair bench (A alone and the pair, in parallel) | 289 and 586 s | | tt | | pair, signoff sim on b0eeea0 |
 
 The layout of amp (layout/amp.py, `make layout`) puts the input pair and its flipped voltage
