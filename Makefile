@@ -21,11 +21,11 @@ cosim: $(BUILD)/hemcyc_cosim.so $(BUILD)/hemcyc_pair_cosim.so
 # benches, and both controllers of the pair bench in one library for one d_cosim instance.
 $(BUILD)/hemcyc_cosim.so: $(COSIM_SRC) $(PHASE_INC)
 $(BUILD)/hemcyc_cosim.so: DIR := $(BUILD)/cosim
-$(BUILD)/hemcyc_cosim.so: PORTS := din,7,0 dout,13,0 dsw,31,0
+$(BUILD)/hemcyc_cosim.so: PORTS := din,6,0 dout,14,0 dwn,31,0 dpn,31,0
 $(BUILD)/hemcyc_cosim.so: SUBCKT := rtl/hemcyc_ctrl.sp
 $(BUILD)/hemcyc_pair_cosim.so: $(PAIR_SRC) $(PHASE_INC)
 $(BUILD)/hemcyc_pair_cosim.so: DIR := $(BUILD)/pair-cosim
-$(BUILD)/hemcyc_pair_cosim.so: PORTS := din,9,0 dout_a,13,0 dout_b,13,0 dsw_a,31,0 dsw_b,31,0
+$(BUILD)/hemcyc_pair_cosim.so: PORTS := din,8,0 dout_a,14,0 dout_b,14,0 dwn_a,31,0 dpn_a,31,0 dwn_b,31,0 dpn_b,31,0
 $(BUILD)/hemcyc_pair_cosim.so: SUBCKT := rtl/hemcyc_ctrl_pair.sp
 
 $(BUILD)/hemcyc_cosim.so $(BUILD)/hemcyc_pair_cosim.so:
@@ -66,7 +66,7 @@ cosim-smoke: $(BUILD)/hemcyc_cosim.so
 	sed -e 's|\$$ROOT/rtl/hemcyc_ctrl.sp|hemcyc_ctrl.sp|' -e 's|\$$ROOT|$(ROOT)|g' \
 		tests/cosim_smoke.sp > $(BUILD)/cosim-smoke/cosim_smoke.sp
 	cd $(BUILD)/cosim-smoke && $(NGSPICE) -b cosim_smoke.sp > cosim_smoke.log 2>&1; \
-		status=$$?; sed -n '/^sr rising edges/,/^cosim smoke/p' cosim_smoke.log; \
+		status=$$?; sed -n '/^sr closings on P/,/^cosim smoke/p' cosim_smoke.log; \
 		exit $$status
 
 # the controller through the kit's stock OpenROAD flow, in build/flow
@@ -81,7 +81,7 @@ clean:
 # bench includes made from the phase table
 BENCH_INC := $(BUILD)/benches/word.inc $(BUILD)/benches/settle.inc $(BUILD)/benches/offset.inc \
 	$(BUILD)/benches/sampling.inc $(BUILD)/benches/leak.inc $(BUILD)/benches/inject.inc \
-	$(BUILD)/benches/char.inc $(BUILD)/benches/taps.inc
+	$(BUILD)/benches/char.inc $(BUILD)/benches/taps.inc $(BUILD)/benches/edges.inc
 
 .PHONY: benches unit test
 
@@ -118,6 +118,12 @@ $(BUILD)/benches/inject.inc: benches/phase_pwl.py Makefile
 $(BUILD)/benches/taps.inc: benches/phase_pwl.py
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py taps > $@
+
+# edges: every word change of the table, VR at +Vref, -Vref and 0, back to back and into idle
+$(BUILD)/benches/edges.inc: benches/phase_pwl.py Makefile
+	mkdir -p $(dir $@)
+	python3 benches/phase_pwl.py edges idle:2 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc idle \
+		ph1 ph2 ph3 ph4 ph5n ph6n ph7 ph8 ph9 pha phb phc ph4 ph5z ph6z ph7 ph8 ph9 pha phb phc ph1 > $@
 
 # the model's characterisation: residues at zero input through one cycle with VR = 0
 $(BUILD)/benches/char.inc: benches/phase_pwl.py Makefile

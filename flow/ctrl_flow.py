@@ -58,14 +58,24 @@ puts "end check_setup"
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -digits 3
 
-foreach {check delay} {setup max hold min} {
-  puts "hemcyc $check [format %.4f [worst_slack -$delay]]"
+# recovery and removal of the asynchronous resets are timed only with this on
+if {!$::sta_recovery_removal_checks_enabled} {
+  error "recovery and removal checks are off"
+}
 
-  # any later search frees these paths, so they are read at once
-  set paths [find_timing_paths -path_delay $delay -sort_by_slack]
-  set path [lindex $paths 0]
-  set start [get_full_name [get_property $path startpoint]]
-  puts "hemcyc ${check}_path $start [get_full_name [get_property $path endpoint]]"
+# the worst path of each kind of check, read at once because any later search frees the paths
+foreach delay {max min} {
+  puts "hemcyc worst_$delay [format %.6f [worst_slack -$delay]]"
+  set seen {}
+  foreach path [find_timing_paths -path_delay $delay -sort_by_slack -group_path_count 100000 -endpoint_path_count 1] {
+    set role [string map {" " _} [$path check_role]]
+    if {$role ni $seen} {
+      lappend seen $role
+      set start [get_full_name [get_property $path startpoint]]
+      set end [get_full_name [get_property $path endpoint]]
+      puts "hemcyc check $role [get_property $path slack] $start $end"
+    }
+  }
 }
 
 # cells without fill
@@ -172,7 +182,7 @@ class Flow:
         return drc_markers((self.reports / "6_drc.lyrdb").read_text())
 
     def timing(self, corner):
-        """Worst setup and hold slack at one corner, with that corner's Liberty alone."""
+        """Worst slack of each check at one corner, with that corner's Liberty alone."""
         script = self.work / "sta.tcl"
         script.write_text(STA)
         environment = dict(os.environ, HEMCYC_ODB=str(self.results / "6_final.odb"),
@@ -202,8 +212,14 @@ def drc_markers(text):
     return local, density
 
 
+# OpenSTA's check roles, with the output delays' checks under setup and hold
+CHECKS = {"setup": "setup", "output_setup": "setup", "recovery": "recovery",
+          "hold": "hold", "output_hold": "hold", "removal": "removal"}
+
+
 def sta_figures(log, corner):
-    """Slack, worst paths, cells and core area from the log of one timing session."""
+    """Worst slack and path of setup, recovery, hold and removal, cells and core area from the log
+    of one timing session."""
     setup = re.search(r"^check_setup:\n(.*?)^end check_setup", log, re.MULTILINE | re.DOTALL)
     if setup is None:
         raise FlowError(f"check_setup did not report at {corner}")
@@ -211,14 +227,32 @@ def sta_figures(log, corner):
         raise FlowError(f"check_setup at {corner} is not clean:\n{setup.group(1)}")
 
     figures = {name: number(rf"^hemcyc {name} (\S+)$", log, f"{name} at {corner}")
-               for name in ("setup", "hold", "cells", "core_area")}
-    for check in ("setup", "hold"):
-        if abs(figures[check]) > 1e3:
-            raise FlowError(f"{check} slack at {corner} is {figures[check]}, so no path was timed")
-        path = re.search(rf"^hemcyc {check}_path (\S+) (\S+)$", log, re.MULTILINE)
-        if path is None:
-            raise FlowError(f"no worst {check} path at {corner}")
-        figures[f"{check}_path"] = path.groups()
+               for name in ("worst_max", "worst_min", "cells", "core_area")}
+    checks = {}
+    for line in re.findall(r"^hemcyc check .*$", log, re.MULTILINE):
+        fields = line.split()
+        if len(fields) != 6:
+            raise FlowError(f"unparsed check at {corner}: {line}")
+        role, slack, start, end = fields[2:]
+        if role not in CHECKS:
+            raise FlowError(f"a {role} check at {corner}, which is neither setup, recovery, hold nor removal")
+        slack = number(r"^(.*)$", slack, f"{role} slack at {corner}")
+        if abs(slack) > 1e3:
+            raise FlowError(f"{role} slack at {corner} is {slack}, so no path was timed")
+        check = CHECKS[role]
+        if check not in checks or slack < checks[check][0]:
+            checks[check] = (slack, role, start, end)
+    for check in ("setup", "recovery", "hold", "removal"):
+        if check not in checks:
+            raise FlowError(f"no {check} check at {corner}")
+
+    # the kinds read must hold the worst path of the whole search
+    for delay, kinds in (("max", ("setup", "recovery")), ("min", ("hold", "removal"))):
+        worst = min(checks[kind][0] for kind in kinds)
+        if abs(worst - figures[f"worst_{delay}"]) > 2e-6:
+            raise FlowError(f"worst {delay} slack at {corner} is {figures[f'worst_{delay}']}, "
+                            f"but the worst of {' and '.join(kinds)} is {worst}")
+    figures["checks"] = checks
     return figures
 
 
@@ -243,11 +277,11 @@ def main():
           "because the block has no fill of its own and the chip's fill answers them")
     print(f"drc_density_markers = {density}")
     for corner in CORNERS:
-        for check, also in (("setup", "recovery"), ("hold", "removal")):
-            start, end = corners[corner][f"{check}_path"]
-            print(f"slack_ns below: worst {check} or {also} slack at the {corner} corner, routed, 5 % derate, "
-                  f"from {start} to {end}")
-            print(f"slack_ns = {corners[corner][check]:.4f}")
+        for check in ("setup", "recovery", "hold", "removal"):
+            slack, role, start, end = corners[corner]["checks"][check]
+            print(f"slack_ns below: worst {check} slack at the {corner} corner, routed, 5 % derate, "
+                  f"{role.replace('_', ' ')} check from {start} to {end}")
+            print(f"slack_ns = {slack:.4f}")
     print(f"cells = {corners['slow']['cells']:.0f}")
     print(f"core_area_um2 = {corners['slow']['core_area']:.1f}")
     return 0

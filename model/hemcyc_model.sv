@@ -10,7 +10,7 @@ module hemcyc_model #(
   parameter real SWITCH_DELAY = 1.0
 ) (
   input  logic        clk,
-  input  logic [31:0] sw,
+  input  logic [31:0] p_n,
   input  logic        cmp_en,
   input  real         vid,
   output logic        h,
@@ -357,7 +357,7 @@ module hemcyc_model #(
   // a new word: caps that join the column line share charge with it, then the network settles
   task automatic begin_phase();
     real joined, load;
-    word = sw;
+    word = ~p_n;
     if ($isunknown(word)) $fatal(1, "hemcyc_model: unknown switch word at %t", $realtime);
     phase = phase_of(word);
     phase_start = $realtime;
@@ -451,6 +451,7 @@ module hemcyc_model #(
     out_start = 0.0;
   end
 
+  // the new word is read once tap2 has moved P
   always @(posedge clk) begin
     end_phase();
     #(SWITCH_DELAY);

@@ -6,15 +6,14 @@ module model_bench;
   localparam real PERIOD = 50.0;
 
   logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0, cal_req = 1'b0;
-  logic        h, l, tap1, tap2, rf, cmp_en, valid, busy;
-  logic [31:0] sw;
+  logic        h, l, tap2, rfw_n, rfp_n, cmp_en, valid, busy;
+  logic [31:0] w_n, p_n;
   logic [9:0]  code;
   real         vid = 0.0, estimate;
 
   always #(PERIOD / 2) clk = !clk;
 
-  // delay line of the switch network at tt
-  assign #0.42 tap1 = clk;
+  // tap2 of the switch network's delay line at tt
   assign #0.82 tap2 = clk;
 
   hemcyc_ctrl ctrl (.*);

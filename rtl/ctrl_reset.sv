@@ -8,21 +8,20 @@ module ctrl_reset;
 
   // every input starts unknown
   logic        clk, rst_n, start, cal_req, h, l;
-  logic        tap1, tap2, rf, cmp_en, valid, busy;
-  logic [31:0] sw;
+  logic        tap2, rfw_n, rfp_n, cmp_en, valid, busy;
+  logic [31:0] w_n, p_n;
   logic [9:0]  code;
   bit          running = 1'b0;
 
   always #(PERIOD / 2)
     if (running) clk = !clk;
 
-  // delay line of the switch network at tt
-  assign #0.42 tap1 = clk;
+  // tap2 of the switch network's delay line at tt
   assign #0.82 tap2 = clk;
 
   hemcyc_ctrl ctrl (.*);
 
-  // every output, a little after every edge of clk, tap1 and tap2
+  // every output, a little after every edge of clk and tap2
   int unknown_outputs = 0;
   int samples = 0;
   bit armed = 1'b0;
@@ -38,17 +37,19 @@ module ctrl_reset;
     string list;
     list = "";
     samples++;
-    note(^sw === 1'bx, "sw", list);
-    note(^rf === 1'bx, "rf", list);
+    note(^w_n === 1'bx, "w_n", list);
+    note(^p_n === 1'bx, "p_n", list);
+    note(^rfw_n === 1'bx, "rfw_n", list);
+    note(^rfp_n === 1'bx, "rfp_n", list);
     note(^cmp_en === 1'bx, "cmp_en", list);
     note(^code === 1'bx, "code", list);
     note(^valid === 1'bx, "valid", list);
     note(^busy === 1'bx, "busy", list);
     if (list != "")
-      $display("unknown at %0t ns:%s", $time, list);
+      $display("unknown at %.3f ns:%s", $realtime, list);
   endtask
 
-  always @(clk or tap1 or tap2)
+  always @(clk or tap2)
     if (armed) begin
       #0.1;
       sample();
@@ -92,7 +93,7 @@ module ctrl_reset;
     @(negedge clk) cal_req = 1'b0;
   endtask
 
-  task automatic reset_between_taps(input int clocks);
+  task automatic reset_before_tap2(input int clocks);
     @(posedge clk);
     #0.6;
     rst_n = 1'b0;
@@ -127,7 +128,7 @@ module ctrl_reset;
     // reset in a conversion, then a start in the count
     pulse_start();
     repeat (30) @(negedge clk);
-    reset_between_taps(2);
+    reset_before_tap2(2);
     repeat (4) @(negedge clk);
     pulse_start();
     repeat (16 + CONVERSION + 4) @(negedge clk);
@@ -135,12 +136,12 @@ module ctrl_reset;
     // reset in a calibration
     pulse_cal();
     repeat (5 * CONVERSION) @(negedge clk);
-    reset_between_taps(1);
+    reset_before_tap2(1);
     repeat (20) @(negedge clk);
 
     if (valids != 2 || longest_busy < CALIBRATION)
       $fatal(1, "ctrl_reset: %0d codes and %0d busy clocks, so the sequence did not run", valids, longest_busy);
-    $display("%0d samples of six outputs", samples);
+    $display("%0d samples of eight outputs", samples);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   end

@@ -8,9 +8,9 @@ module ctrl_seq_tb;
   logic        cal_req = 1'b0;
   logic        h = 1'b0;
   logic        l = 1'b0;
-  logic        tap1, tap2;
-  logic [31:0] sw;
-  logic        rf;
+  logic        tap2;
+  logic [31:0] w_n, p_n;
+  logic        rfw_n, rfp_n;
   logic        cmp_en;
   logic [9:0]  code;
   logic        valid;
@@ -20,9 +20,8 @@ module ctrl_seq_tb;
 
   always #25 clk = ~clk;
 
-  // the delay line of swnet
-  localparam real TAP1 = 0.4, TAP2 = 0.8;
-  assign #(TAP1) tap1 = clk;
+  // tap2 of the delay line in swnet
+  localparam real TAP2 = 0.8;
   assign #(TAP2) tap2 = clk;
 
   // bit order of the control word
@@ -73,16 +72,20 @@ module ctrl_seq_tb;
   bit poke_cal = 1'b0;
 
   // outputs expected before the present edge
-  logic [31:0] sw_before;
+  logic [31:0] p_before;
   logic        rf_before = 1'b0;
   logic        enable_before = 1'b0;
+
+  // The tap2 registers leave reset at the second rise of tap2 after rst_n, so the first two idle
+  // clocks after a reset have no refresh.
+  int synchronising = 2;
 
   task automatic check(input bit ok, input string what);
     if (ok) begin
       passed++;
     end else begin
       failed++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %.3f ns: %s", $realtime, what);
     end
   endtask
 
@@ -91,14 +94,6 @@ module ctrl_seq_tb;
       if (names[i] == name)
         return 32'd1 << i;
     $fatal(1, "unknown switch %s", name);
-  endfunction
-
-  function automatic logic [31:0] free_plates();
-    logic [31:0] mask = '0;
-    for (int i = 0; i < 32; i++)
-      if (names[i][0] == "b" || names[i][0] == "q")
-        mask |= 32'd1 << i;
-    return mask;
   endfunction
 
   // vr is "p", "n" or "z". Each word is parsed once and kept, because parsing at every edge is slow.
@@ -174,28 +169,26 @@ module ctrl_seq_tb;
     ls = (target == 511) ? 10'h3ff : 10'(target);
   endtask
 
-  // Called at a rising edge. Summing plates open before tap1, free plates open between tap1 and
-  // tap2, and closings, rf's closing and cmp_en follow tap2.
+  // Called at a rising edge. W has held the phase's word since tap2's fall, and P, rfp and cmp_en
+  // move at tap2's rise.
   task automatic check_edge(input int phase, input string vr, input bit cal, input logic refresh, input string where);
     logic [31:0] after;
     logic        enable;
     after  = expected_word(phase, vr, cal);
     enable = phase == PH3 || phase == PHC;
 
-    #(TAP1 / 2);
-    check(sw === ((sw_before & after) | (sw_before & ~after & free_plates())),
-          $sformatf("%s: sw %08h before tap1", where, sw));
-    check(rf === rf_before && cmp_en === enable_before, {where, ": rf or cmp_en moved before tap1"});
+    #(TAP2 / 2);
+    check(~w_n === after && rfw_n === !refresh,
+          $sformatf("%s: W %08h before tap2, table gives %08h", where, ~w_n, after));
+    check(~p_n === p_before && rfp_n === !rf_before && cmp_en === enable_before,
+          {where, ": P, rfp or cmp_en moved before tap2"});
 
-    #((TAP1 + TAP2) / 2 - TAP1 / 2);
-    check(sw === (sw_before & after), $sformatf("%s: sw %08h between the taps", where, sw));
-    check(rf === (rf_before & refresh) && cmp_en === enable_before, {where, ": rf or cmp_en between the taps"});
-
-    #(1.0 - (TAP1 + TAP2) / 2);
-    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, {where, ": unknown output"});
+    #(1.0 - TAP2 / 2);
+    check(^{w_n, p_n, rfw_n, rfp_n, cmp_en, code, valid, busy} !== 1'bx, {where, ": unknown output"});
     check(dut.offset === 10'(offset_due), $sformatf("%s: offset %0d, expected %0d", where, dut.offset, offset_due));
-    check(sw === after, $sformatf("%s: sw %08h, table gives %08h", where, sw, after));
-    check(rf === refresh, {where, ": rf"});
+    check(~p_n === after, $sformatf("%s: P %08h, table gives %08h", where, ~p_n, after));
+    check(~w_n === after && rfw_n === !refresh, {where, ": W moved before tap2's fall"});
+    check(rfp_n === !refresh, {where, ": rfp"});
     check(cmp_en === enable, {where, ": cmp_en"});
     check(busy === (phase != IDLE), {where, ": busy"});
     check(valid === valid_due, {where, ": valid"});
@@ -204,7 +197,7 @@ module ctrl_seq_tb;
     else
       check(code === code_held, {where, ": code did not hold"});
 
-    sw_before     = after;
+    p_before      = after;
     rf_before     = refresh;
     enable_before = enable;
   endtask
@@ -212,22 +205,28 @@ module ctrl_seq_tb;
   // one clock of idle, entered from the previous clock; rf toggles in idle
   task automatic idle_clock;
     @(posedge clk);
-    check_edge(IDLE, "z", 1'b0, !rf_before, "idle");
+    check_edge(IDLE, "z", 1'b0, synchronising == 0 && !rf_before, "idle");
+    if (synchronising > 0)
+      synchronising--;
     valid_due = 1'b0;
     @(negedge clk);
     {h, l} = 2'($urandom);
   endtask
 
   // hs and ls hold the decisions with the first one as msb. Entered just after a negedge, in
-  // the clock before PH1, and left after the negedge of the last PHC, so chain can request the
-  // next conversion on time. held means the request is already in: from the count, from an
-  // earlier poke, or from the calibration itself.
+  // the clock before PH1 when held, and left after the negedge of the last PHC. held means the
+  // request is already in: from the count, from an earlier poke, from the calibration itself or
+  // from chain, which requests the next conversion in the last PHB. Otherwise the request goes in
+  // first, and the edge that registers it is one more idle clock.
   task automatic convert(input logic [9:0] hs, input logic [9:0] ls, input bit cal, input bit chain, input bit held);
     int    phase, cycle, decision;
     string vr;
     if (!held) begin
       start   = !cal;
       cal_req = cal;
+      idle_clock();
+      start   = 1'b0;
+      cal_req = 1'b0;
     end
     vr = "z";
 
@@ -249,7 +248,7 @@ module ctrl_seq_tb;
 
       // a calibration ignores cal_req, so it carries noise there
       @(negedge clk);
-      start   = poke_start && clock == poke_clock;
+      start   = (poke_start && clock == poke_clock) || (chain && clock == 82);
       cal_req = (clock == poke_clock) ? poke_cal : cal && 1'($urandom);
 
       // decisions only count at the end of PH3 and PHC, so the comparator lines carry noise elsewhere
@@ -262,7 +261,7 @@ module ctrl_seq_tb;
       end
     end
 
-    start      = chain;
+    start      = 1'b0;
     cal_req    = 1'b0;
     poke_clock = -1;
     if (cal) begin
@@ -319,6 +318,40 @@ module ctrl_seq_tb;
     end
   endtask
 
+  // outputs of reset: the idle word on W and P, no refresh, and nothing else asserted
+  function automatic bit reset_outputs();
+    return ~w_n === expected_word(IDLE, "z", 1'b0) && ~p_n === expected_word(IDLE, "z", 1'b0)
+           && {rfw_n, rfp_n, cmp_en, busy, valid} === 5'b11000 && code === 10'd0;
+  endfunction
+
+  // W moves only at tap2's fall and P only at tap2's rise, and P takes the W of half a clock before
+  realtime     tap2_rose = -1.0, tap2_fell = -1.0;
+  logic [31:0] w_seen;
+  logic        rfw_seen;
+
+  always @(negedge tap2) begin
+    tap2_fell = $realtime;
+    #0.1;
+    w_seen   = ~w_n;
+    rfw_seen = rfw_n;
+  end
+
+  always @(posedge tap2) begin
+    tap2_rose = $realtime;
+    #0.1;
+    if (rst_n === 1'b1 && tap2_fell >= 0.0)
+      check(~p_n === w_seen && rfp_n === rfw_seen,
+            $sformatf("P %08h after tap2, W was %08h at tap2's fall", ~p_n, w_seen));
+  end
+
+  always @(w_n or rfw_n)
+    if (rst_n === 1'b1)
+      check($realtime == tap2_fell, "W moved away from tap2's fall");
+
+  always @(p_n or rfp_n or cmp_en)
+    if (rst_n === 1'b1)
+      check($realtime == tap2_rose, "P or cmp_en moved away from tap2's rise");
+
   // clocks from PH1 to the last PHC, counted apart from the sequence above
   int since_ph1 = 0;
   int conversion_clocks = 0;
@@ -327,7 +360,7 @@ module ctrl_seq_tb;
     #1;
     if (valid)
       conversion_clocks = since_ph1;
-    if (sw === expected_word(PH1, "z", 1'b0) || sw === expected_word(PH1, "z", 1'b1))
+    if (~p_n === expected_word(PH1, "z", 1'b0) || ~p_n === expected_word(PH1, "z", 1'b1))
       since_ph1 = 1;
     else
       since_ph1++;
@@ -342,18 +375,17 @@ module ctrl_seq_tb;
   };
 
   initial begin
-    sw_before = expected_word(IDLE, "z", 1'b0);
+    p_before = expected_word(IDLE, "z", 1'b0);
 
     // reset before any clock or tap edge
     #0.1;
     rst_n = 1'b0;
     #0.9;
-    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output in reset");
-    check(sw === sw_before && rf === 1'b0 && cmp_en === 1'b0, "idle word in reset");
+    check(reset_outputs(), "outputs in reset");
     @(negedge clk);
     @(negedge clk);
     #1;
-    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output in reset after clocks");
+    check(reset_outputs(), "outputs in reset after clocks");
     rst_n = 1'b1;
 
     // start and cal_req in count clock 10: the calibration runs when the count ends, then the start
@@ -482,44 +514,42 @@ module ctrl_seq_tb;
     repeat (300) @(negedge clk);
     cal_req = 1'b0;
     @(posedge clk);
-    #((TAP1 + TAP2) / 2);
+    #(TAP2 / 2);
     rst_n = 1'b0;
     #0.1;
-    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output after a reset in a calibration");
-    check(sw === expected_word(IDLE, "z", 1'b0) && !rf && !busy && !valid && !cmp_en && code === 10'd0
-          && dut.offset === 10'sd0, "reset in a calibration");
+    check(reset_outputs() && dut.offset === 10'sd0, "reset in a calibration");
     @(negedge clk);
     rst_n = 1'b1;
     code_held     = '0;
     offset_due    = 0;
     cal_sum       = 0;
     cal_done      = 0;
-    sw_before     = expected_word(IDLE, "z", 1'b0);
+    p_before      = expected_word(IDLE, "z", 1'b0);
     rf_before     = 1'b0;
     enable_before = 1'b0;
+    synchronising = 2;
     count_clocks(0, 1'b0, 1'b0);
     convert_code(729, 1'b0, 1'b0);
     idle_clock();
     check(code === 10'd729, "conversion after a reset in a calibration");
     idle_clock();
 
-    // asynchronous reset in a conversion, between tap1 and tap2 of an edge
+    // asynchronous reset in a conversion, between an edge and its tap2
     start = 1'b1;
     repeat (10) @(negedge clk);
     start = 1'b0;
     @(posedge clk);
-    #((TAP1 + TAP2) / 2);
+    #(TAP2 / 2);
     rst_n = 1'b0;
     #0.1;
-    check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output after a reset in a conversion");
-    check(sw === expected_word(IDLE, "z", 1'b0) && !rf && !busy && !valid && !cmp_en && code === 10'd0,
-          "reset in a conversion");
+    check(reset_outputs(), "reset in a conversion");
     @(negedge clk);
     rst_n = 1'b1;
     code_held     = '0;
-    sw_before     = expected_word(IDLE, "z", 1'b0);
+    p_before      = expected_word(IDLE, "z", 1'b0);
     rf_before     = 1'b0;
     enable_before = 1'b0;
+    synchronising = 2;
 
     // a start held through the whole count
     start = 1'b1;

@@ -13,15 +13,14 @@ module ctrl_tb;
   localparam int  CLOCK_LIMIT = 60000;
 
   logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0, cal_req = 1'b0;
-  logic        h, l, tap1, tap2, rf, cmp_en, valid, busy;
-  logic [31:0] sw;
+  logic        h, l, tap2, rfw_n, rfp_n, cmp_en, valid, busy;
+  logic [31:0] w_n, p_n;
   logic [9:0]  code;
   real         vid = 0.0, estimate;
 
   always #(PERIOD / 2) clk = !clk;
 
-  // delay line of the switch network at tt
-  assign #0.42 tap1 = clk;
+  // tap2 of the switch network's delay line at tt
   assign #0.82 tap2 = clk;
 
   hemcyc_ctrl ctrl (.*);
@@ -31,7 +30,7 @@ module ctrl_tb;
 
   task automatic fail(input string what);
     failures++;
-    $display("FAIL at %0t ns: %s", $time, what);
+    $display("FAIL at %.3f ns: %s", $realtime, what);
   endtask
 
   task automatic check(input bit ok, input string what);
@@ -69,13 +68,26 @@ module ctrl_tb;
     return (word & ~(B1I | B2I)) | ((word & B1I) != 0 ? B1Z : 0) | ((word & B2I) != 0 ? B2Z : 0);
   endfunction
 
-  logic [31:0] idle_word, sampling_ph2, shorted_ph2;
+  logic [31:0] idle_word, sampling_ph1, shorted_ph1, sampling_ph2, shorted_ph2;
 
-  // conversions as the bench sees them on the switch word and the comparator
+  // W as it stood after tap2's fall, which P must take at the next tap2
+  logic [31:0] w_seen;
+  logic        rfw_seen;
+
+  always @(negedge tap2) begin
+    #1;
+    w_seen   = ~w_n;
+    rfw_seen = rfw_n;
+  end
+
+  // conversions as the bench sees them on P and the comparator
   typedef enum {NONE, SAMPLING, SHORTED} kind_t;
 
   kind_t       kind = NONE;
+  kind_t       first_kind = NONE;
   int          clocks = 0;
+  int          first_at = 0;
+  logic [31:0] p_before = '0;
   int          decisions = 0;
   int          phase_clocks = 0;
   logic [9:0]  hs, ls;
@@ -97,6 +109,9 @@ module ctrl_tb;
     if (clocks > CLOCK_LIMIT)
       $fatal(1, "ctrl_tb: still running after %0d clocks", CLOCK_LIMIT);
 
+    if (rst_n === 1'b1)
+      check(~w_n === w_seen && rfw_n === rfw_seen, "W moved between tap2's fall and the edge");
+
     // the decision that this edge registers
     ending = 1'b0;
     if (rst_n === 1'b1 && cmp_en === 1'b1 && kind != NONE) begin
@@ -111,7 +126,8 @@ module ctrl_tb;
     #5;
     written = 1'b0;
     if (rst_n === 1'b1) begin
-      check(^{sw, rf, cmp_en, code, valid, busy} !== 1'bx, "unknown output");
+      check(^{w_n, p_n, rfw_n, rfp_n, cmp_en, code, valid, busy} !== 1'bx, "unknown output");
+      check(~p_n === w_seen && rfp_n === rfw_seen, $sformatf("P %08h, W was %08h", ~p_n, w_seen));
       if (kind != NONE)
         phase_clocks++;
 
@@ -149,12 +165,18 @@ module ctrl_tb;
         check(ctrl.offset === 10'(offset_due), $sformatf("offset register %0d, expected %0d", ctrl.offset, offset_due));
       offset_before = ctrl.offset;
 
-      if (sw === sampling_ph2 || sw === shorted_ph2) begin
+      // PH2 must come after PH1's word, with busy already high
+      if (~p_n === sampling_ph2 || ~p_n === shorted_ph2) begin
         check(kind == NONE, "a conversion began inside another");
-        kind         = (sw === shorted_ph2) ? SHORTED : SAMPLING;
+        kind         = (~p_n === shorted_ph2) ? SHORTED : SAMPLING;
+        check(p_before === (kind == SHORTED ? shorted_ph1 : sampling_ph1) && busy_before,
+              $sformatf("PH2 after %08h, not after PH1", p_before));
+        first_kind   = kind;
+        first_at     = clocks - 1;
         decisions    = 0;
         phase_clocks = 1;
       end
+      p_before = ~p_n;
       if (kind != NONE)
         check(busy === 1'b1, "busy low in a conversion");
       if (busy_before && !busy) begin
@@ -176,6 +198,7 @@ module ctrl_tb;
     offset_due    = 0;
     offset_before = '0;
     busy_before   = 1'b0;
+    p_before      = '0;
   end
 
   // Waits are bounded in clocks, so that a missing event is a failed check. Each returns 6 ns after
@@ -241,10 +264,34 @@ module ctrl_tb;
 
   real inputs [8] = '{-0.3, 0.35, -0.05, 0.2, -0.38, 0.1, 0.0, 0.3};
 
+  // a request raised some ns after clk's fall and lowered a period later, and the clock it came in
+  task automatic request_at(input real offset, input bit go, input bit cal, output int raised);
+    @(negedge clk);
+    #(offset);
+    raised  = clocks;
+    start   = go;
+    cal_req = cal;
+    #(PERIOD);
+    start   = 1'b0;
+    cal_req = 1'b0;
+  endtask
+
+  // the PH2 that follows a request, within four clocks
+  task automatic wait_first(input int raised);
+    for (int i = 0; i < 4 && first_at <= raised; i++) begin
+      @(posedge clk);
+      #6;
+    end
+  endtask
+
+  real offsets [4] = '{0.5, 5.0, 12.0, 24.5};
+
   initial begin
-    int  worst, done, first_valid;
+    int  worst, done, first_valid, raised, finished, first_offset;
 
     idle_word    = table_word(IDLE, B1Z, B2Z);
+    sampling_ph1 = table_word(PH1, B1Z, B2Z);
+    shorted_ph1  = shorted(sampling_ph1);
     sampling_ph2 = table_word(PH2, B1Z, B2Z);
     shorted_ph2  = shorted(sampling_ph2);
     worst = 0;
@@ -272,6 +319,7 @@ module ctrl_tb;
           "busy not high from the calibration to the end of the held start");
     check_level(vid, last_code, "held start", worst);
     $display("power-up calibration: 16 codes sum to %0d, offset register %0d quarter LSB", last_cal_sum, ctrl.offset);
+    first_offset = offset_due;
 
     // the parameters must give the column an offset that the calibration can be seen to remove
     check(offset_due >= 8 || offset_due <= -8, $sformatf("offset of %0d quarter LSB is under 2 LSB", offset_due));
@@ -311,8 +359,8 @@ module ctrl_tb;
     #0.6;
     rst_n = 1'b0;
     #1;
-    check(sw === idle_word && rf === 1'b0 && cmp_en === 1'b0 && code === 10'd0 && valid === 1'b0
-          && busy === 1'b0, "outputs in reset");
+    check(~w_n === idle_word && ~p_n === idle_word && {rfw_n, rfp_n, cmp_en, valid, busy} === 5'b11000
+          && code === 10'd0, "outputs in reset");
     check(ctrl.offset === 10'sd0, "register in reset");
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
@@ -351,6 +399,42 @@ module ctrl_tb;
     wait_conversions(done + 1, CONVERSION + 2, "start in the calibration");
     check(converted_at - calibrated_at == CONVERSION, "start not served after the calibration");
     check_level(vid, last_code, "start in the calibration", worst);
+
+    // Requests from just after clk's fall to just before its rise. Each is registered at the next
+    // rising edge, so PH1 comes with the second.
+    noise(0.0);
+    foreach (offsets[i]) begin
+      vid = inputs[i];
+      repeat (4) @(negedge clk);
+      done = conversions;
+      request_at(offsets[i], 1'b1, 1'b0, raised);
+      wait_first(raised);
+      check(first_kind == SAMPLING && first_at == raised + 2,
+            $sformatf("start %.1f ns after the fall: PH1 %0d clocks later", offsets[i], first_at - raised));
+      wait_conversions(done + 1, CONVERSION + 4, "start at an offset");
+      check_level(vid, last_code, $sformatf("start %.1f ns after the fall", offsets[i]), worst);
+    end
+
+    // cal_req beside a start: a calibration of vcm first, which a large input must not move, and
+    // then the conversion
+    foreach (offsets[i]) begin
+      vid = 0.3;
+      repeat (4) @(negedge clk);
+      done = conversions;
+      finished = calibrations;
+      request_at(offsets[i], 1'b1, 1'b1, raised);
+      wait_first(raised);
+      check(first_kind == SHORTED, $sformatf("cal_req and start %.1f ns after the fall: vin sampled", offsets[i]));
+      check(first_at == raised + 2,
+            $sformatf("cal_req and start %.1f ns after the fall: PH1 %0d clocks later", offsets[i], first_at - raised));
+      wait_calibrations(finished + 1, CALIBRATION + 4, "beside a start");
+      check(conversions == done, "start served before the calibration");
+      check(offset_due - first_offset <= 4 && first_offset - offset_due <= 4,
+            $sformatf("offset register %0d after a calibration at 0.3 V, %0d at power-up", offset_due, first_offset));
+      wait_conversions(done + 1, CONVERSION + 2, "start beside cal_req");
+      check(converted_at - calibrated_at == CONVERSION, "start beside cal_req not served after the calibration");
+      check_level(vid, last_code, $sformatf("start beside cal_req %.1f ns after the fall", offsets[i]), worst);
+    end
 
     $display("failures = %0d", failures);
     $finish;

@@ -7,10 +7,11 @@ module hemcyc_ctrl #(
   input  logic        cal_req,
   input  logic        h,
   input  logic        l,
-  input  logic        tap1,
   input  logic        tap2,
-  output logic [31:0] sw,
-  output logic        rf,
+  output logic [31:0] w_n,
+  output logic [31:0] p_n,
+  output logic        rfw_n,
+  output logic        rfp_n,
   output logic        cmp_en,
   output logic [9:0]  code,
   output logic        valid,
@@ -40,12 +41,14 @@ module hemcyc_ctrl #(
 
   // start-up count, and requests waiting for it or for a calibration
   logic [4:0]  count;
+  logic        start_seen, cal_seen;
   logic        ready, start_held, cal_held, request, request_cal;
   logic        free, begin_cal, begin_conversion, cal_more, cal_done;
 
-  // W at the clock edge, P at tap2
-  logic [31:0] word_next, word, word_late;
-  logic        refresh, refresh_late, enable;
+  // the next phase's word, refresh and comparator enable, registered at tap2's fall
+  logic [31:0] word_next;
+  logic        refresh, refresh_next, enable_next, enable;
+  logic [1:0]  tap2_reset;
 
   // calibration: conversions done, sum of their raw codes, offset in quarter LSBs
   localparam logic [3:0] LAST_CAL = 4'd15;
@@ -57,8 +60,8 @@ module hemcyc_ctrl #(
   logic signed [9:0]  offset, offset_next;
 
   assign ready = count == 5'(STARTUP);
-  assign request = start || start_held;
-  assign request_cal = cal_req || cal_held;
+  assign request = start_seen || start_held;
+  assign request_cal = cal_seen || cal_held;
 
   // cal_req is ignored and start is held while a calibration runs. A conversion begins only from
   // idle or from the last PHC of the one before, and a pending calibration goes before a start.
@@ -102,6 +105,9 @@ module hemcyc_ctrl #(
   assign last = (phase == PHC) && (cycle == LAST_CYCLE);
   assign calibrating_next = (phase_next == PH1) ? begin_cal || cal_more : calibrating && phase_next != IDLE;
   assign word_next = switch_word(phase_next, vr_p, vr_z, calibrating_next);
+  // the cmfb is refreshed every other clock while idle and in every reset phase of a conversion
+  assign refresh_next = (phase_next == IDLE) ? !refresh : (word_next & XR) != 0;
+  assign enable_next = (phase_next == PH3) || (phase_next == PHC);
 
   // decisions, first one ends up as msb
   assign b1_next = {b1_word, h};
@@ -133,14 +139,14 @@ module hemcyc_ctrl #(
       b1_word     <= '0;
       b0_word     <= '0;
       count       <= '0;
+      start_seen  <= 1'b0;
+      cal_seen    <= 1'b0;
       start_held  <= 1'b0;
       cal_held    <= 1'b0;
       conversions <= '0;
       sum         <= '0;
       offset      <= '0;
-      word        <= switch_word(IDLE, 1'b0, 1'b0, 1'b0);
       refresh     <= 1'b0;
-      enable      <= 1'b0;
       busy        <= 1'b0;
       valid       <= 1'b0;
       code        <= '0;
@@ -155,14 +161,18 @@ module hemcyc_ctrl #(
       if (!ready)
         count <= count + 5'd1;
 
-      // held requests
+      // Requests are registered before anything reads them, since W is taken at tap2's fall from the
+      // same phase_next as the phase at the next edge. A request arriving late in the clock would
+      // otherwise start a phase whose word was never given.
+      start_seen <= start;
+      cal_seen   <= cal_req;
       if (begin_conversion)
         start_held <= 1'b0;
-      else if (start && (!ready || calibrating || begin_cal))
+      else if (start_seen && (!ready || calibrating || begin_cal))
         start_held <= 1'b1;
       if (begin_cal)
         cal_held <= 1'b0;
-      else if (cal_req && !calibrating)
+      else if (cal_seen && !calibrating)
         cal_held <= 1'b1;
 
       // calibration
@@ -176,10 +186,7 @@ module hemcyc_ctrl #(
       if (cal_done)
         offset <= offset_next;
 
-      word <= word_next;
-      // the cmfb is refreshed every other clock while idle and in every reset phase of a conversion
-      refresh <= (phase_next == IDLE) ? !refresh : (word_next & XR) != 0;
-      enable  <= (phase_next == PH3) || (phase_next == PHC);
+      refresh <= refresh_next;
       busy    <= phase_next != IDLE;
       valid   <= last && !calibrating;
       if (last && !calibrating) begin
@@ -193,20 +200,41 @@ module hemcyc_ctrl #(
     end
   end
 
+  // rst_n is released to the tap2 registers by a synchroniser on tap2
   always_ff @(posedge tap2 or negedge rst_n) begin
-    if (!rst_n) begin
-      word_late    <= switch_word(IDLE, 1'b0, 1'b0, 1'b0);
-      refresh_late <= 1'b0;
-      cmp_en       <= 1'b0;
+    if (!rst_n)
+      tap2_reset <= '0;
+    else
+      tap2_reset <= {tap2_reset[0], 1'b1};
+  end
+
+  // W half a clock ahead of its phase, and P. Both leave as complements, which the switch drivers'
+  // gates take. A driver opens a leaving summing plate at clk's rise and a leaving free plate at
+  // tap1's, so W must not move until both edges have fallen again. The comparator enable is taken
+  // here too, because from clk's rise to tap2's the clock trees leave too little time for it.
+  always_ff @(negedge tap2 or negedge tap2_reset[1]) begin
+    if (!tap2_reset[1]) begin
+      w_n    <= ~switch_word(IDLE, 1'b0, 1'b0, 1'b0);
+      rfw_n  <= 1'b1;
+      enable <= 1'b0;
     end else begin
-      word_late    <= word;
-      refresh_late <= refresh;
-      cmp_en       <= enable;
+      w_n    <= ~word_next;
+      rfw_n  <= !refresh_next;
+      enable <= enable_next;
     end
   end
 
-  // Summing plates open at the edge and free plates at tap1, and every switch closes at tap2.
-  assign sw = (word_late & word) | (word_late & ~word & FREE_PLATES & {32{!tap1}});
-  assign rf = (refresh_late & refresh) | (refresh_late & !refresh & !tap1);
+  // P takes W at tap2's rise, which closes the entering switches
+  always_ff @(posedge tap2 or negedge tap2_reset[1]) begin
+    if (!tap2_reset[1]) begin
+      p_n    <= ~switch_word(IDLE, 1'b0, 1'b0, 1'b0);
+      rfp_n  <= 1'b1;
+      cmp_en <= 1'b0;
+    end else begin
+      p_n    <= w_n;
+      rfp_n  <= rfw_n;
+      cmp_en <= enable;
+    end
+  end
 
 endmodule

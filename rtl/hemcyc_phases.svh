@@ -36,9 +36,6 @@ localparam logic [31:0] R2C = 32'd1 << 29;
 localparam logic [31:0] Q2O = 32'd1 << 30;
 localparam logic [31:0] Q2Z = 32'd1 << 31;
 
-// free-plate switches, which open at tap1
-localparam logic [31:0] FREE_PLATES = B1I | B1O | B1P | B1N | B1Z | B2I | B2O | B2P | B2N | B2Z | B3O | B3Z | B4O | B4Z | Q1O | Q1Z | Q2O | Q2Z;
-
 // closed switches of each phase, vr1 and vr2 standing for the VR switches of C1 and C2
 function automatic logic [31:0] table_word(phase_t phase, logic [31:0] vr1, logic [31:0] vr2);
   case (phase)

@@ -24,13 +24,24 @@ violation type: Short
 STA_LOG = """\
 check_setup:
 {setup}end check_setup
-hemcyc setup -0.1234
-hemcyc setup_path word[3]$_DFF_PN0_/Q sw[3]
-hemcyc hold {hold}
-hemcyc hold_path phase[2]$_DFF_PN0_/Q phase[9]$_DFF_PN0_/D
+hemcyc worst_max 1.234500
+{max_checks}hemcyc worst_min 0.102200
+hemcyc check hold 0.102200 phase[2]$_DFF_PN0_/Q phase[3]$_DFF_PN0_/D
+hemcyc check output_hold 0.250000 p_n[4]$_DFF_PN1_/Q p_n[4]
+hemcyc check removal {removal} tap2_reset[1]$_DFF_PN0_/Q p_n[0]$_DFF_PN1_/SET_B
 hemcyc cells 961
 hemcyc core_area 34584.3
 """
+
+MAX_CHECKS = [
+    "hemcyc check output_setup 1.234500 w_n[3]$_DFF_NN0_/Q w_n[3]\n",
+    "hemcyc check setup 2.500000 phase[1]$_DFF_PN0_/Q w_n[9]$_DFF_NN0_/D\n",
+    "hemcyc check recovery 20.100000 rst_n tap2_reset[0]$_DFF_PN0_/RESET_B\n",
+]
+
+
+def sta_log(setup="", max_checks=MAX_CHECKS, removal="0.300000"):
+    return STA_LOG.format(setup=setup, max_checks="".join(max_checks), removal=removal)
 
 
 def routed(tmp_path, last=2, nets=0, pins=1, listed=2, antenna=True):
@@ -93,21 +104,51 @@ def test_broken_drc_report_fails():
         ctrl_flow.drc_markers("<report-database")
 
 
-def test_sta_figures():
-    figures = ctrl_flow.sta_figures(STA_LOG.format(setup="", hold="0.1022"), "fast")
-    assert figures["setup"] == -0.1234
-    assert figures["hold"] == 0.1022
-    assert figures["setup_path"] == ("word[3]$_DFF_PN0_/Q", "sw[3]")
+@pytest.mark.parametrize("order", [1, -1])
+def test_sta_figures_take_the_worst_of_each_check(order):
+    figures = ctrl_flow.sta_figures(sta_log(max_checks=MAX_CHECKS[::order]), "fast")
+    checks = figures["checks"]
+    assert checks["setup"] == (1.2345, "output_setup", "w_n[3]$_DFF_NN0_/Q", "w_n[3]")
+    assert checks["recovery"][:2] == (20.1, "recovery")
+    assert checks["hold"] == (0.1022, "hold", "phase[2]$_DFF_PN0_/Q", "phase[3]$_DFF_PN0_/D")
+    assert checks["removal"][0] == 0.3
     assert figures["cells"] == 961
+    assert figures["core_area"] == 34584.3
+
+
+def test_negative_removal_is_the_worst_min():
+    log = sta_log(removal="-0.050000").replace("worst_min 0.102200", "worst_min -0.050000")
+    assert ctrl_flow.sta_figures(log, "slow")["checks"]["removal"][0] == -0.05
+
+
+def test_worst_slack_outside_the_checks_read_fails():
+    with pytest.raises(ctrl_flow.FlowError, match="worst min slack"):
+        ctrl_flow.sta_figures(sta_log(removal="-0.050000"), "slow")
+
+
+def test_missing_recovery_fails():
+    with pytest.raises(ctrl_flow.FlowError, match="no recovery check"):
+        ctrl_flow.sta_figures(sta_log(max_checks=MAX_CHECKS[:2]), "slow")
+
+
+def test_unknown_check_fails():
+    extra = MAX_CHECKS + ["hemcyc check latch_setup 3.000000 a/Q b/D\n"]
+    with pytest.raises(ctrl_flow.FlowError, match="latch_setup"):
+        ctrl_flow.sta_figures(sta_log(max_checks=extra), "slow")
+
+
+def test_short_check_line_fails():
+    with pytest.raises(ctrl_flow.FlowError, match="unparsed"):
+        ctrl_flow.sta_figures(sta_log(max_checks=MAX_CHECKS + ["hemcyc check setup 3.0 a/Q\n"]), "slow")
 
 
 def test_unconstrained_endpoint_fails():
-    log = STA_LOG.format(setup="Warning: There is 1 unconstrained endpoint.\n  sw[3]\n", hold="0.1")
+    log = sta_log(setup="Warning: There is 1 unconstrained endpoint.\n  w_n[3]\n")
     with pytest.raises(ctrl_flow.FlowError, match="not clean"):
         ctrl_flow.sta_figures(log, "slow")
 
 
-@pytest.mark.parametrize("hold", ["INF", "nan", "1e+30", "0.1?"])
-def test_untimed_or_unparsed_slack_fails(hold):
+@pytest.mark.parametrize("removal", ["INF", "nan", "1e+30", "0.1?"])
+def test_untimed_or_unparsed_slack_fails(removal):
     with pytest.raises(ctrl_flow.FlowError):
-        ctrl_flow.sta_figures(STA_LOG.format(setup="", hold=hold), "slow")
+        ctrl_flow.sta_figures(sta_log(removal=removal), "slow")
