@@ -9,6 +9,8 @@ vdda vdda0 0 {vdd}
 rdda vdda0 vdda 0.5
 vddd vddd0 0 {vdd}
 rddd vddd0 vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
 
 * bench levels behind their source resistance
 vcm0 vcm0 0 0.6
@@ -44,10 +46,18 @@ vstart start0 0 pwl(0 0 510n 0 510.2n {vdd} 5.2u {vdd} 5.2002u 0)
 rstart start0 start 50
 vcal cal_req 0 0
 
-xctrl clk rst_n start cal_req h l tap1 tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 valid busy vddd 0 hemcyc_ctrl vdd={vdd}
+xctrl clk rst_n start cal_req h l tap2 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13
++ wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1
++ pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22
++ pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn cmp_en code0 code1 code2 code3 code4 code5
++ code6 code7 code8 code9 valid busy vddd vssd hemcyc_ctrl vdd={vdd}
 * bias cell, one at the array's edge for every column
-xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
-xcore vinp vinm vcm vcmi vrefp vrefm ibias vcasn vcasp vbcm tap2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf cmp_en h l vdda vddd 0 adc_core
+xbias ibias vcmi vcasn vcasp vbcm vdda vssa bias
+xcore vinp vinm vcm vcmi vrefp vrefm ibias vcasn vcasp vbcm clk tap1 tap2 wn0 wn1 wn2 wn3 wn4 wn5
++ wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25
++ wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14
++ pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn
++ cmp_en h l vdda vddd vssa vssd adc_core
 
 .control
 set num_threads=1

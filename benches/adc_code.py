@@ -6,11 +6,11 @@ value column for each. The code is read in the middle of a clock with valid high
 unless --conversion picks a later conversion; --vid gives the input where the run has no vid
 parameter.
 
-level.txt is wrdata of v(clk), v(busy), v(sw6), v(sw7), v(outp) and v(outm) at the run's own time
-points. The level is the input that the column's decisions and its last residue stand for, weighted
-as the code is: 511.75 + (VR_1 / 2 + ... + VR_9 / 2^9 + residue / 2^9) / LSB, where VR_k is the
-reference that PH5 of cycle k subtracts (C1's free plate on vrefp for sw6, b1p, or on vrefm for sw7,
-b1n) and the residue is outp - outm 1 ns before the end of the last PHC.
+level.txt is wrdata of v(clk), v(busy), the nmos gates of b1p and b1n, v(outp) and v(outm) at the
+run's own time points. The level is the input that the column's decisions and its last residue stand
+for, weighted as the code is: 511.75 + (VR_1 / 2 + ... + VR_9 / 2^9 + residue / 2^9) / LSB, where
+VR_k is the reference that PH5 of cycle k subtracts (C1's free plate on vrefp through b1p, or on
+vrefm through b1n) and the residue is outp - outm 1 ns before the end of the last PHC.
 """
 
 import argparse

@@ -3,7 +3,9 @@ hemcyc cm_balance: gate voltage that the cm sinks need at rest against the repli
 .param vcmi=0.45
 .include $ROOT/benches/levels.inc
 
-vdda vdda 0 {vdd}
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+rssa vssa 0 0.5
 iref vdda ibias 5u
 
 * x at vcmi, both outputs held at vcm, cmfb gate swept
@@ -15,8 +17,8 @@ vgate gate 0 0.35
 vrs rs 0 0
 vrsb rsb 0 {vdd}
 
-xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
-xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo gate vdda 0 amp
+xbias ibias vcmi vcasn vcasp vbcm vdda vssa bias
+xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo gate vdda vssa amp
 
 .control
 set num_threads=1

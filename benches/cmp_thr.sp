@@ -2,9 +2,13 @@ cmp15 threshold search at 20 MHz
 .param vid=0 vicm=0.6
 .csparam half={vdd/2}
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+* supplies and returns
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+vddd vddd0 0 {vdd}
+rddd vddd0 vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
 
 * clock starts high, so the operating point is a reset
 vclk clk_source 0 pulse({vdd} 0 25n 0.2n 0.2n 24.8n 50n)
@@ -25,7 +29,7 @@ vrefm vrefm_source 0 0.4
 rrefp vrefp_source vrefp 50
 rrefm vrefm_source vrefm 50
 
-xcmp inp inm vrefp vrefm cmp_en clk h l vdda vddd 0 cmp15
+xcmp inp inm vrefp vrefm cmp_en clk h l vdda vddd vssa vssd cmp15
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 """Output and input common mode of the OTA over the hold phases of a transient run.
 
-cm.txt is ngspice wrdata of v(clk), v(sw0), v(vcm), v(outp), v(outm), v(xp) and v(xm): a time and
-a value column for each. A clock is a hold phase when xr (sw0) is low in its middle. cm_err_mv is
+cm.txt is ngspice wrdata of v(clk), xr's gate, v(vcm), v(outp), v(outm), v(xp) and v(xm): a time
+and a value column for each. A clock is a hold phase when xr's gate is low in its middle. cm_err_mv is
 the worst |(outp + outm)/2 - vcm| at the two instants of a hold phase where the common mode acts:
 the strobe (the clock's falling edge, where the latch thresholds depend on it) and the end of the
 phase (where the residue is sampled). cm_peak_mv is the worst over the whole second half, so it

@@ -7,8 +7,15 @@ leak: drift of the charge on CR1 and C3 through their holds, with the outputs sw
 
 * switch network with its references and stand-ins for the OTA; the outputs sit at
 * sign*0.4 V until the swing time and at -sign*0.4 V after it
-.subckt column sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd params: swing=0 sign=1
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+.subckt column wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18
++ wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7
++ pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27
++ pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd params: swing=0 sign=1
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11
++ wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30
++ wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19
++ pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 rs rsb vdda vddd
++ vssa vssd swnet
 
 vcm_level vcm_level 0 0.6
 rvcm vcm_level vcm 50
@@ -38,13 +45,30 @@ crs rs 0 60f
 crsb rsb 0 90f
 .ends
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+vddd vddd0 0 {vdd}
+rddd vddd0 vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
+
+* clk, and tap1 from the array's edge, so that the drivers open the plates at their own edges
+vclk clk_source 0 pulse(0 {vdd} {tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
+rclk clk_source clk 50
+.param clk_first={tclk/2-tedge/2}
+.include $ROOT/build/benches/taps.inc
+btap1 tap1 0 v={vdd}*v(tap1_unit)
 
 * CR1 samples +0.4 V in PH3 and holds PH4 to PH7 with both plates open;
 * C3 samples -0.4 V in PH5 and holds PH6 to PHA with both plates open
-xcr1 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column swing={1.5*tclk+5n} sign=1
-xc3 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column swing={3.5*tclk+5n} sign=-1
+xcr1 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20
++ wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9
++ pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28
++ pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd column swing={1.5*tclk+5n} sign=1
+xc3 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20
++ wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9
++ pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28
++ pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd column swing={3.5*tclk+5n} sign=-1
 
 .control
 set num_threads=1

@@ -10,6 +10,8 @@ bsa sa 0 v=v(ctl)*vdd
 rsa sa vdda 0.5
 bsd sd 0 v=v(ctl)*vdd
 rsd sd vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
 vamp vdda vdda_amp 0
 
 .include $ROOT/benches/levels.inc
@@ -20,13 +22,17 @@ xpix vinp vinm vcm pixel_sf
 .param clk_first=25n
 * tap1 and tap2 from the array's edge, at the same delays at every corner
 .include $ROOT/build/benches/taps.inc
+* W and P come from the same static word, so the drivers follow P and clk and tap1 move no
+* switch: they rest low, which spares every run the gates' edge kicks
+vclk clk 0 0
+vtap1 tap1 0 0
 btap2 tap2 0 v=v(tap2_unit)*v(ctl)*vdd
 
 * the column around amp
-xbias ibias vcmi vcasn vcasp vbcm vdda_amp 0 bias
-xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda_amp 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
-xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
+xbias ibias vcmi vcasn vcasp vbcm vdda_amp vssa bias
+xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda_amp vssa amp
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 rs rsb vdda vddd vssa vssd swnet
+xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd vssa vssd cmp15
 vcmpen cmp_en 0 0
 
 * tian probes: differential at the outputs, common mode at the cmfb node

@@ -5,7 +5,8 @@
     phase_pwl.py pwl --prefix P ...   the same on nodes named P followed by the plain name
     phase_pwl.py select PARAM A B     the plain nodes from nodes A... where PARAM is set, else B...
     phase_pwl.py sv                   the controller's table (rtl/hemcyc_phases.svh)
-    phase_pwl.py taps                 tap1 and tap2 as unit pulses after a clock edge at clk_first
+    phase_pwl.py edges PHASE[:N] ...  clk, tap1 and the lines at an end of the timing requirement (late=0|1)
+    phase_pwl.py taps                 clk, tap1 and tap2 as unit pulses from a clock edge at clk_first
 
 PH5 and PH6 take VR from a suffix: ph5p, ph5n, ph5z.
 """
@@ -34,9 +35,10 @@ PHASES = {
 # free-plate switches open at tap1, summing-plate switches at the edge
 FREE = [name for name in NAMES if name[0] in "bq"]
 
-# the controller's three instants after a rising edge: its bridges' lag, and tap1 and tap2 at the
-# delays that the benches give them at every corner, inside the column's timing requirement
-# (tap1 0.3 to 0.6 ns after clk, tap2 0.3 to 0.6 ns after tap1)
+# The controller's lines, complemented (wn, pn, rfwn, rfpn), after a rising edge: P at tap2's rise
+# plus the bridges' lag, and W half a period earlier, at tap2's fall. tap1 and tap2 sit at the delays that the benches give them at
+# every corner, inside the column's timing requirement (tap1 0.3 to 0.6 ns after clk, tap2 0.3 to
+# 0.6 ns after tap1).
 PERIOD, FIRST_EDGE, EDGE = 50e-9, 25e-9, 0.2e-9
 LAG, TAP1, TAP2 = 0.5e-9, 0.42e-9, 0.82e-9
 
@@ -67,28 +69,32 @@ def steps(sequence):
 
 
 def static_sources():
-    """ngspice's alterparam reads integers as 32-bit signed, so the word is split in halves."""
+    """W and P alike, so the drivers follow P whatever clk and tap1 do. ngspice's alterparam reads
+    integers as 32-bit signed, so the word is split in halves."""
     lines = []
     for bit in range(32):
         half, place = ("wlo", bit) if bit < 16 else ("whi", bit - 16)
-        lines.append(f"vsw{bit} sw{bit} 0 {{vdd*(floor({half}/{2 ** place})-2*floor({half}/{2 ** (place + 1)}))}}")
-    # rf sits at xr for the operating point and toggles in a transient while xr is set, as in idle
+        level = f"{{vdd*(1-floor({half}/{2 ** place})+2*floor({half}/{2 ** (place + 1)}))}}"
+        lines += [f"vwn{bit} wn{bit} 0 {level}", f"vpn{bit} pn{bit} 0 {level}"]
+    # rf sits at xr for the operating point and toggles in a transient while xr is set, as in idle,
+    # opening at tap1 and closing at P's move after tap2
     opening = FIRST_EDGE + LAG + TAP1
     width = PERIOD + TAP2 - TAP1 - EDGE
-    lines.append(f"vrf rf 0 pulse({{vdd*(wlo-2*floor(wlo/2))}} 0 {opening:.4g} {EDGE:.4g} {EDGE:.4g} "
-                 f"{width:.4g} {2 * PERIOD:.4g})")
+    for node in ("rfwn", "rfpn"):
+        lines.append(f"v{node} {node} 0 pulse({{vdd*(1-wlo+2*floor(wlo/2))}} {{vdd}} {opening:.4g} {EDGE:.4g} "
+                     f"{EDGE:.4g} {width:.4g} {2 * PERIOD:.4g})")
     return lines
 
 
-def instant(name, closing):
-    """Delay after the summing plates' step: openings of free plates at tap1, closings and cmp_en at tap2."""
-    if closing or name == "cmp_en":
-        return TAP2
-    return TAP1 if name in FREE or name == "rf" else 0.0
+def moves(line):
+    """Time of a line's move into the clock that begins at FIRST_EDGE: W and rfw at tap2's fall half
+    a period before it, P, rfp and cmp_en at tap2's rise."""
+    ahead = PERIOD / 2 if line[0] == "w" or line == "rfwn" else 0.0
+    return FIRST_EDGE - ahead + TAP2 + LAG
 
 
 def control_nodes():
-    return [f"sw{bit}" for bit in range(len(NAMES))] + ["rf", "cmp_en"]
+    return [f"{kind}{bit}" for kind in ("wn", "pn") for bit in range(len(NAMES))] + ["rfwn", "rfpn", "cmp_en"]
 
 
 def select_sources(param, when_set, when_clear):
@@ -98,31 +104,69 @@ def select_sources(param, when_set, when_clear):
 
 def pwl_sources(sequence, prefix=""):
     clocks = steps(sequence)
-    levels = {name: [word(phase) >> bit & 1 for phase, _, _ in clocks] for bit, name in enumerate(NAMES)}
-    levels["rf"] = [refresh for _, _, refresh in clocks]
+    levels = {}
+    for bit in range(len(NAMES)):
+        levels[f"wn{bit}"] = levels[f"pn{bit}"] = [1 - (word(phase) >> bit & 1) for phase, _, _ in clocks]
+    levels["rfwn"] = levels["rfpn"] = [1 - refresh for _, _, refresh in clocks]
     levels["cmp_en"] = [int(first and phase[:3] in ("ph3", "phc")) for phase, first, _ in clocks]
-    nodes = {name: f"sw{bit}" for bit, name in enumerate(NAMES)}
-    nodes.update(rf="rf", cmp_en="cmp_en")
     lines = []
-    for name, values in levels.items():
+    for node, values in levels.items():
         points = [f"0 {{{values[0]}*vdd}}"]
         for step in range(1, len(values)):
             if values[step] != values[step - 1]:
-                start = FIRST_EDGE + (step - 1) * PERIOD + LAG + instant(name, values[step])
+                start = moves(node) + (step - 1) * PERIOD
                 points += [f"{start:.5g} {{{values[step - 1]}*vdd}}", f"{start + EDGE:.5g} {{{values[step]}*vdd}}"]
-        node = prefix + nodes[name]
-        lines.append(f"v{node} {node} 0 pwl({' '.join(points)})")
+        lines.append(f"v{prefix}{node} {prefix}{node} 0 pwl({' '.join(points)})")
     return lines
 
 
 def tap_sources():
-    """tap1 and tap2 as the array's edge gives them: copies of the clock, delayed, as unit pulses on
-    tap1_unit and tap2_unit. The bench sets clk_first, the start of its clock's first rising edge, and
-    scales them to its supply; tap1_delay and tap2_delay may be set again after the include."""
+    """clk, and tap1 and tap2 as the array's edge gives them, delayed copies of the clock, as unit
+    pulses on clk_unit, tap1_unit and tap2_unit. The bench sets clk_first, the start of its clock's
+    first rising edge, and scales them to its supply; tap1_delay and tap2_delay may be set again
+    after the include."""
     lines = [f".param tap1_delay={TAP1 * 1e9:.4g}n tap2_delay={TAP2 * 1e9:.4g}n"]
-    for tap in ("tap1", "tap2"):
-        lines.append(f"v{tap}_unit {tap}_unit 0 pulse(0 1 {{clk_first+{tap}_delay}} {EDGE:.4g} {EDGE:.4g} "
+    for name, delay in (("clk", "0"), ("tap1", "tap1_delay"), ("tap2", "tap2_delay")):
+        lines.append(f"v{name}_unit {name}_unit 0 pulse(0 1 {{clk_first+{delay}}} {EDGE:.4g} {EDGE:.4g} "
                      f"{PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})")
+    return lines
+
+
+# ends of the column's timing requirement, (early, late) from the rising clock edge that a move
+# serves: tap1's rise, W's move (0.4 ns after tap1's fall, or 1 ns before clk's rise) and P's move
+# (0.5 ns after tap1's rise, or 1 ns before clk's fall)
+REQUIREMENT_ENDS = {
+    "tap1": (0.3e-9, 0.6e-9),
+    "w": (0.3e-9 + 0.4e-9 - PERIOD / 2, -1e-9),
+    "p": (0.3e-9 + 0.5e-9, PERIOD / 2 - 1e-9),
+}
+
+
+def edge_sources(sequence):
+    """clk, tap1 and the complemented lines for the edge bench, each move at the early end of the
+    timing requirement when the parameter late is 0 and at the late end when it is 1. The control
+    language reads the run's length from edges_stop."""
+    clocks = steps(sequence)
+
+    def instant(kind, edge, after=0.0):
+        early, late = (FIRST_EDGE + (edge - 1) * PERIOD + after + end for end in REQUIREMENT_ENDS[kind])
+        return f"{{{early:.9g}+late*{late - early:.9g}}}"
+
+    lines = [f"vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})",
+             f"vtap1 tap1 0 pulse(0 {{vdd}} {instant('tap1', 1)} {EDGE:.4g} {EDGE:.4g} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})"]
+    levels = {}
+    for bit in range(len(NAMES)):
+        levels[f"wn{bit}"] = levels[f"pn{bit}"] = [1 - (word(phase) >> bit & 1) for phase, _, _ in clocks]
+    levels["rfwn"] = levels["rfpn"] = [1 - refresh for _, _, refresh in clocks]
+    for node, values in levels.items():
+        kind = "w" if node.startswith(("wn", "rfwn")) else "p"
+        points = [f"0 {{{values[0]}*vdd}}"]
+        for edge in range(1, len(values)):
+            if values[edge] != values[edge - 1]:
+                points += [f"{instant(kind, edge)} {{{values[edge - 1]}*vdd}}",
+                           f"{instant(kind, edge, EDGE)} {{{values[edge]}*vdd}}"]
+        lines.append(f"v{node} {node} 0 pwl({' '.join(points)})")
+    lines.append(f".csparam edges_stop={FIRST_EDGE + (len(clocks) - 1) * PERIOD + PERIOD / 2 + 2e-9:.9g}")
     return lines
 
 
@@ -133,8 +177,6 @@ def sv_table():
     lines.append("// switch bits")
     for bit, name in enumerate(NAMES):
         lines.append(f"localparam logic [31:0] {name.upper():3} = 32'd1 << {bit};")
-    lines += ["", "// free-plate switches, which open at tap1"]
-    lines.append(f"localparam logic [31:0] FREE_PLATES = {' | '.join(name.upper() for name in FREE)};")
     lines += ["", "// closed switches of each phase, vr1 and vr2 standing for the VR switches of C1 and C2"]
     lines.append("function automatic logic [31:0] table_word(phase_t phase, logic [31:0] vr1, logic [31:0] vr2);")
     lines.append("  case (phase)")
@@ -157,6 +199,8 @@ def main(arguments):
         lines = select_sources(*arguments[1:])
     elif arguments == ["taps"]:
         lines = tap_sources()
+    elif arguments[:1] == ["edges"] and len(arguments) > 1:
+        lines = edge_sources(arguments[1:])
     elif arguments == ["sv"]:
         print("\n".join(sv_table()))
         return

@@ -3,11 +3,22 @@ ron: on-resistance and junction load of the switches of swnet, in place
 * capacitor plates behind open switches have no dc path, so every node gets 1 TOhm to ground
 .option rshunt=1e12
 
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11
++ wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30
++ wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19
++ pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 rs rsb vdda vddd
++ vssa vssd swnet
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vrf rf 0 0
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+vddd vddd0 0 {vdd}
+rddd vddd0 vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
+
+* static words, with W and P alike, so the drivers follow the word at either level of clk and tap1
+vclk clk 0 0
+vtap1 tap1 0 0
 vsignal signal 0 0.6
 vinp vinp signal 0.5m
 vinm vinm signal 0
@@ -31,45 +42,14 @@ voutput xsw.c3_free_p signal -0.5m
 vvcm_plate xsw.c4_free_p 0 0.599
 
 * switch word
-vbit0 sw0 0 0
-vbit1 sw1 0 0
-vbit2 sw2 0 0
-vbit3 sw3 0 {vdd}
-vbit4 sw4 0 {vdd}
-vbit5 sw5 0 0
-vbit6 sw6 0 0
-vbit7 sw7 0 0
-vbit8 sw8 0 0
-vbit9 sw9 0 0
-vbit10 sw10 0 0
-vbit11 sw11 0 0
-vbit12 sw12 0 0
-vbit13 sw13 0 {vdd}
-vbit14 sw14 0 0
-vbit15 sw15 0 0
-vbit16 sw16 0 0
-vbit17 sw17 0 0
-vbit18 sw18 0 {vdd}
-vbit19 sw19 0 0
-vbit20 sw20 0 0
-vbit21 sw21 0 0
-vbit22 sw22 0 0
-vbit23 sw23 0 {vdd}
-vbit24 sw24 0 0
-vbit25 sw25 0 0
-vbit26 sw26 0 0
-vbit27 sw27 0 0
-vbit28 sw28 0 0
-vbit29 sw29 0 0
-vbit30 sw30 0 0
-vbit31 sw31 0 0
+.param wlo=8216 whi=132
+.include $ROOT/build/benches/word.inc
 
 .control
 set num_threads=1
 
 * summing, input, reference, output and vcm switches over 0.4 to 0.8 V
 dc vsignal 0.4 0.8 0.02
-let supply = vdda[0]
 let ron_summing = vecmax(1m/abs(i(vsumming)))
 let ron_input = vecmax(1m/abs(i(vinput)))
 let ron_output = vecmax(1m/abs(i(voutput)))
@@ -87,18 +67,16 @@ echo "ron_reference_ohm = $&ron_reference"
 echo "ron_vcm_ohm = $&ron_vcm"
 
 * output short
-alter vbit3 dc = 0
-alter vbit4 dc = 0
-alter vbit13 dc = 0
-alter vbit18 dc = 0
-alter vbit23 dc = 0
-alter vbit0 dc = $&supply
+alterparam wlo = 1
+alterparam whi = 0
+reset
 dc vsignal 0.4 0.8 0.02
 let ron_short = vecmax(1m/abs(i(voutp)))
 echo "ron_short_ohm = $&ron_short"
 
 * load on X and S with every switch open; S follows X so that Cc carries no current
-alter vbit0 dc = 0
+alterparam wlo = 0
+reset
 alter vx acmag = 1
 alter vs acmag = 1
 ac lin 1 1meg 1meg

@@ -8,8 +8,15 @@ sampling: C2 and C1 take the pixel input after the worst residue of the previous
 .include $ROOT/build/benches/sampling.inc
 
 * switch network with its pixel, references and stand-ins for the OTA
-.subckt column sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd params: vid=0 residue=0
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+.subckt column wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18
++ wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7
++ pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27
++ pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd params: vid=0 residue=0
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11
++ wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30
++ wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19
++ pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 rs rsb vdda vddd
++ vssa vssd swnet
 xpixel vinp vinm vcm_level pixel_sf vid={vid}
 
 vcm_level vcm_level 0 0.6
@@ -38,20 +45,42 @@ crs rs 0 60f
 crsb rsb 0 90f
 .ends
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vdda vdda0 0 {vdd}
+rdda vdda0 vdda 0.5
+vddd vddd0 0 {vdd}
+rddd vddd0 vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
+
+* clk, and tap1 from the array's edge, so that the drivers open the plates at their own edges
 vclk clk_source 0 pulse(0 {vdd} {tclk/2-tedge/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk clk_source clk 50
+.param clk_first={tclk/2-tedge/2}
+.include $ROOT/build/benches/taps.inc
+btap1 tap1 0 v={vdd}*v(tap1_unit)
 
 * worst residues, in range and over range, and their mirrors
-xcase1 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column vid=0.4 residue=-0.4
-xcase2 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column vid=0.4 residue=-0.45
-xcase3 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column vid=-0.4 residue=0.4
-xcase4 sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf vdda vddd column vid=-0.4 residue=0.45
+xcase1 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19
++ wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8
++ pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28
++ pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd column vid=0.4 residue=-0.4
+xcase2 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19
++ wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8
++ pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28
++ pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd column vid=0.4 residue=-0.45
+xcase3 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19
++ wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8
++ pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28
++ pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd column vid=-0.4 residue=0.4
+xcase4 wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19
++ wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8
++ pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28
++ pn29 pn30 pn31 rfwn rfpn clk tap1 vdda vddd vssa vssd column vid=-0.4 residue=0.45
 
 .control
 set num_threads=1
 save clk vdda xcase1.xsw.gn_a2c xcase1.xsw.gn_a2s xcase1.xsw.gn_b2i xcase1.xsw.gp_b2i xcase1.xsw.gn_b1i
++ xcase1.xsw.gp_b1i
 + xcase1.xsw.c1_sum_p xcase1.xsw.c1_free_p xcase1.xsw.c1_sum_m xcase1.xsw.c1_free_m
 + xcase1.xsw.c2_sum_p xcase1.xsw.c2_free_p xcase1.xsw.c2_sum_m xcase1.xsw.c2_free_m
 + xcase2.xsw.c1_sum_p xcase2.xsw.c1_free_p xcase2.xsw.c1_sum_m xcase2.xsw.c1_free_m
@@ -67,9 +96,22 @@ let lsb = 0.8/1024
 
 * read C1 at the PH2 edge and C2 at the PH3 edge, after the summing plate has opened and
 * just before the free plate starts to open: the summing-plate charge is frozen from then on
+* Whichever gate of the free plate moves first counts, because its kick on the free plate reaches
+* the reading through the summing plate's own capacitance, though not the frozen charge.
 let start = 0.9*vdda[0]
-meas tran t_c1 when v(xcase1.xsw.gn_b1i)=$&start fall=1 td=270n
-meas tran t_c2 when v(xcase1.xsw.gn_b2i)=$&start fall=1 td=320n
+let begin = 0.1*vdda[0]
+meas tran t_c1_n when v(xcase1.xsw.gn_b1i)=$&start fall=1 td=270n
+meas tran t_c1_p when v(xcase1.xsw.gp_b1i)=$&begin rise=1 td=270n
+meas tran t_c2_n when v(xcase1.xsw.gn_b2i)=$&start fall=1 td=320n
+meas tran t_c2_p when v(xcase1.xsw.gp_b2i)=$&begin rise=1 td=320n
+let t_c1 = t_c1_n
+if t_c1_p < t_c1_n
+  let t_c1 = t_c1_p
+end
+let t_c2 = t_c2_n
+if t_c2_p < t_c2_n
+  let t_c2 = t_c2_p
+end
 
 let held1_1 = v(xcase1.xsw.c1_sum_p) - v(xcase1.xsw.c1_free_p) - v(xcase1.xsw.c1_sum_m) + v(xcase1.xsw.c1_free_m)
 meas tran q1_1 find held1_1 at=$&t_c1

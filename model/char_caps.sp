@@ -12,13 +12,19 @@ vdda vdda0 0 {vdd}
 rdda vdda0 vdda 0.5
 vddd vddd0 0 {vdd}
 rddd vddd0 vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
 iref vdda ibias 5u
 xpix vinp vinm vcm pixel_sf
 
+* an ac analysis with every switch held open, so the edges rest low
+vclk clk 0 0
+vtap1 tap1 0 0
+
 * the column with every switch open, no comparator since the outputs are held
-xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
-xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo cmfbi vdda 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
+xbias ibias vcmi vcasn vcasp vbcm vdda vssa bias
+xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo cmfbi vdda vssa amp
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 rs rsb vdda vddd vssa vssd swnet
 
 * amp at rest through the servos of the gain bench, x and the outputs at ac ground through 1 F,
 * x through its current meter

@@ -13,6 +13,8 @@ vdda vdda0 0 {vdd}
 rdda vdda0 vdda 0.5
 vddd vddd0 0 {vdd}
 rddd vddd0 vddd 0.5
+rssa vssa 0 0.5
+rssd vssd 0 0.5
 iref vdda ibias 5u
 xpix vinp vinm vcm pixel_sf vid=0
 * the clock, a time reference for the common-mode measurement only
@@ -20,13 +22,14 @@ vclk clk 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 .param clk_first=25n
 * tap1 and tap2 from the array's edge, at the same delays at every corner
 .include $ROOT/build/benches/taps.inc
+btap1 tap1 0 v={vdd}*v(tap1_unit)
 btap2 tap2 0 v={vdd}*v(tap2_unit)
 
 * the column around amp
-xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
-xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda 0 amp
-xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm sw0 sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 sw16 sw17 sw18 sw19 sw20 sw21 sw22 sw23 sw24 sw25 sw26 sw27 sw28 sw29 sw30 sw31 rf rs rsb vdda vddd 0 swnet
-xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd 0 cmp15
+xbias ibias vcmi vcasn vcasp vbcm vdda vssa bias
+xamp xp xm opa oma vcm vbcm ibias vcasn vcasp rs rsb cmo cmi vdda vssa amp
+xsw xp xm outp outm vinp vinm vcm vcmi vrefp vrefm wn0 wn1 wn2 wn3 wn4 wn5 wn6 wn7 wn8 wn9 wn10 wn11 wn12 wn13 wn14 wn15 wn16 wn17 wn18 wn19 wn20 wn21 wn22 wn23 wn24 wn25 wn26 wn27 wn28 wn29 wn30 wn31 pn0 pn1 pn2 pn3 pn4 pn5 pn6 pn7 pn8 pn9 pn10 pn11 pn12 pn13 pn14 pn15 pn16 pn17 pn18 pn19 pn20 pn21 pn22 pn23 pn24 pn25 pn26 pn27 pn28 pn29 pn30 pn31 rfwn rfpn clk tap1 rs rsb vdda vddd vssa vssd swnet
+xcmp outp outm vrefp vrefm cmp_en tap2 h l vdda vddd vssa vssd cmp15
 
 * differential tian probe, idle in the transient
 vpp opa outp dc 0 ac 0
@@ -77,9 +80,9 @@ set num_threads=1
 rusage time
 
 * idle, ph1 to ph4, ph5 and ph6 with vr = 0, ph7 to phc, each read 1 ns before its end
-save v(outp) v(outm) v(xp) v(xm) v(cmi) v(vbcm) v(clk) v(sw0) v(vcm)
+save v(outp) v(outm) v(xp) v(xm) v(cmi) v(vbcm) v(clk) v(xsw.gn_xr) v(vcm)
 tran 1n 675n
-wrdata cm.txt v(clk) v(sw0) v(vcm) v(outp) v(outm) v(xp) v(xm)
+wrdata cm.txt v(clk) v(xsw.gn_xr) v(vcm) v(outp) v(outm) v(xp) v(xm)
 let vd = v(outp)-v(outm)
 let cm = (v(outp)+v(outm))/2
 meas tran held_ph2 find vd at=174n
@@ -110,7 +113,8 @@ rusage time
 set networks = ( ph2 ph3 ph5 ph6 ph8 ph9 phb phc )
 set wlo = ( 3110 4648 262 33544 34058 5160 38 4648 )
 set whi = ( 26282 26282 165 80 1280 23040 26121 26266 )
-alter @vrf[pwl] = [ 0 0 ]
+alter @vrfwn[pwl] = [ 0 $&supply ]
+alter @vrfpn[pwl] = [ 0 $&supply ]
 alter @vcmp_en[pwl] = [ 0 0 ]
 alter vhx dc = $xlevel
 alter vhc dc = $cmshift
@@ -120,11 +124,13 @@ foreach index 1 2 3 4 5 6 7 8
   let high = $whi[$index]
   let place = 1
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = supply*(floor(low/place) - 2*floor(low/(2*place)))
-    alter @vsw{$bit}[pwl] = [ 0 $&level ]
-    let level = supply*(floor(high/place) - 2*floor(high/(2*place)))
+    let level = supply*(1 - floor(low/place) + 2*floor(low/(2*place)))
+    alter @vwn{$bit}[pwl] = [ 0 $&level ]
+    alter @vpn{$bit}[pwl] = [ 0 $&level ]
+    let level = supply*(1 - floor(high/place) + 2*floor(high/(2*place)))
     let upper = $bit + 16
-    alter @vsw{$&upper}[pwl] = [ 0 $&level ]
+    alter @vwn{$&upper}[pwl] = [ 0 $&level ]
+    alter @vpn{$&upper}[pwl] = [ 0 $&level ]
     let place = 2*place
   end
 

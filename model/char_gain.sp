@@ -8,13 +8,14 @@ hemcyc char_gain: open-loop differential gain of amp against its differential ou
 * supplies and bias
 vdda vdda0 0 {vdd}
 rdda vdda0 vdda 0.5
+rssa vssa 0 0.5
 iref vdda ibias 5u
-xbias ibias vcmi vcasn vcasp vbcm vdda 0 bias
+xbias ibias vcmi vcasn vcasp vbcm vdda vssa bias
 
 * amp in a hold phase with the refresh switches open, 700 fF on each output
 vrs rs 0 0
 vrsb rsb 0 {vdd}
-xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo cmfbi vdda 0 amp
+xamp xp xm outp outm vcm vbcm ibias vcasn vcasp rs rsb cmfbo cmfbi vdda vssa amp
 cloadp outp 0 700f
 cloadm outm 0 700f
 

@@ -75,7 +75,8 @@ def transistor_conversion(folder, vid):
     log, seconds = characterise.run_deck(DC_DECK, run, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                          parameters)
     supply = float(os.environ["SIGNOFF_VDD"])
-    figures = characterise.figures_of("adc_dc", log, ["iavdd_ua", "cm_ph2_mv"])
+    figures = characterise.figures_of("adc_dc", log, ["iavdd_ua", "iddd_ua", "ivcm_ua", "ivcmi_ua", "ivrefp_ua",
+                                                      "ivrefm_ua", "cm_ph2_mv"])
     code = adc_code.read_code(adc_code.read_levels(run / "code.txt"), supply)
     figures["code"] = code
     figures["err_lsb"] = abs(code - adc_code.ideal_code(vid))

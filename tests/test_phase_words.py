@@ -52,12 +52,9 @@ def test_unknown_phase_fails():
 
 
 def test_no_bench_types_its_own_word():
-    """ron is a dc sweep with static switch settings, so it has no edge to order."""
     for deck in sorted([*(ROOT / "benches").glob("*.sp"), *(ROOT / "model").glob("*.sp")]):
-        if deck.name == "ron.sp":
-            continue
         text = deck.read_text()
-        assert not re.search(r"^[vb]\w*\s+(sw\d+|rf)\s", text, re.M | re.I), deck.name
+        assert not re.search(r"^[vb]\w*\s+(wn\d+|pn\d+|rfwn|rfpn)\s", text, re.M | re.I), deck.name
         assert not re.search(r"^xword", text, re.M), deck.name
 
 
@@ -89,27 +86,35 @@ def changes(points):
 SEQUENCE = ["idle:3", "ph1", "ph2", "ph3", "ph4", "ph5p", "ph6n", "ph7", "ph8", "ph9", "pha", "phb", "phc:2", "idle:2"]
 
 
-def test_three_ordered_instants_at_every_edge():
+def test_word_leads_the_present_word_by_half_a_clock():
+    """Each bit's W line moves at tap2's fall before the edge and its P line at tap2's rise after it,
+    both complemented, and neither moves where the bit keeps its state."""
     pwl = sources(SEQUENCE)
     clocks = phase_pwl.steps(SEQUENCE)
+    half = phase_pwl.PERIOD / 2
     for edge in range(1, len(clocks)):
         time = phase_pwl.FIRST_EDGE + (edge - 1) * phase_pwl.PERIOD
         before, after = phase_pwl.word(clocks[edge - 1][0]), phase_pwl.word(clocks[edge][0])
         for bit, name in enumerate(phase_pwl.NAMES):
-            moves = [change for change in changes(pwl[f"sw{bit}"]) if time <= change[0] < time + 5e-9]
             old, new = before >> bit & 1, after >> bit & 1
-            if old == new:
-                assert moves == [], (edge, name)
-                continue
-            if new:
-                expected = time + phase_pwl.LAG + phase_pwl.TAP2
-            elif name[0] in "bq":
-                expected = time + phase_pwl.LAG + phase_pwl.TAP1
-            else:
-                expected = time + phase_pwl.LAG
-            assert len(moves) == 1 and moves[0][1] == new, (edge, name)
-            assert moves[0][0] == pytest.approx(expected, abs=1e-12), (edge, name)
+            for line, start in ((f"wn{bit}", time - half), (f"pn{bit}", time)):
+                moves = [change for change in changes(pwl[line]) if start <= change[0] < start + half]
+                if old == new:
+                    assert moves == [], (edge, name, line)
+                    continue
+                assert len(moves) == 1 and moves[0][1] == 1 - new, (edge, name, line)
+                expected = start + phase_pwl.TAP2 + phase_pwl.LAG
+                assert moves[0][0] == pytest.approx(expected, abs=1e-12), (edge, name, line)
     assert 0 < phase_pwl.TAP1 < phase_pwl.TAP2 < phase_pwl.PERIOD / 2
+
+
+def test_static_word_drives_both_lines_alike():
+    lines = phase_pwl.static_sources()
+    for bit in range(32):
+        w_line, p_line = lines[2 * bit], lines[2 * bit + 1]
+        assert w_line.split(" ", 3)[1] == f"wn{bit}" and p_line.split(" ", 3)[1] == f"pn{bit}"
+        assert w_line.split(" ", 3)[3] == p_line.split(" ", 3)[3]
+    assert "1-floor(wlo/1)+2*floor(wlo/2)" in lines[0]
 
 
 def test_refresh_and_strobe_enable():
@@ -120,9 +125,12 @@ def test_refresh_and_strobe_enable():
     resets = [phase for phase, _, _ in clocks[3:-2]]
     assert [level for level in refresh[3:-2]] == [int(phase in ("ph1", "ph4", "ph7", "pha")) for phase in resets]
     assert refresh[-2:] == [1 - refresh[-3], refresh[-3]]
-    for time, level in changes(pwl["rf"]):
-        offset = (time - phase_pwl.FIRST_EDGE - phase_pwl.LAG) % phase_pwl.PERIOD
-        assert offset == pytest.approx(phase_pwl.TAP2 if level else phase_pwl.TAP1, abs=1e-12)
+    for line, ahead in (("rfwn", phase_pwl.PERIOD / 2), ("rfpn", 0.0)):
+        moves = changes(pwl[line])
+        assert len(moves) == sum(refresh[k] != refresh[k - 1] for k in range(1, len(refresh))), line
+        for time, level in moves:
+            offset = (time + ahead - phase_pwl.FIRST_EDGE - phase_pwl.LAG) % phase_pwl.PERIOD
+            assert offset == pytest.approx(phase_pwl.TAP2, abs=1e-12), line
     enable = changes(pwl["cmp_en"])
     assert [level for _, level in enable] == [1, 0, 1, 0]
     edges = [round((time - phase_pwl.FIRST_EDGE - phase_pwl.LAG - phase_pwl.TAP2) / phase_pwl.PERIOD) + 1 for time, _ in enable]
