@@ -21,6 +21,11 @@ instance). They were worked with scratch runs of the taps bench with a second co
 .op and .ac of the bias cell alone, and one run of adc_dc's deck at +0.32 V and tt that saved the
 bias and reference lines. R37 comes from the timing of the routed controller (ctrl_flow).
 
+R38 to R40 come from a reading of the change that makes the switch edges at the switches (W
+registered at tap2's fall, one gate a bit on clk or tap1), worked by hand through each bit's four
+transitions at every edge before it was built. R42 and R43 come from a reading of the column's
+netlists and benches. Nothing was simulated in either reading.
+
 R28 comes from a reading of the OTA's change when amp was drawn (feedback devices of the FVF at
 1.2/0.3 um, the extracted amp in every bench, two antiparallel load capacitors between the
 outputs). It was worked with scratch runs of ota_settle and ota_pm at ss_cold, ss_hot, ff_hot and
@@ -412,5 +417,61 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - Open the summing plates from clk through gates as the free plates are opened by tap1, with
        W registered half a clock earlier, and balance the trees of clk and tap2.
      - ``ctrl_flow`` (logic_slack)
-     - open: -1.08 ns at the slow corner and -0.32 ns at the fast corner (signoff run of
-       00b2209). The change is not built, and logic_slack stays in the pending list.
+     - done: the summing plates open at clk's rise through their gates and W is registered at
+       tap2's fall, so the controller only delivers levels. No violation, and slack +9.43 (setup),
+       +0.253 (hold), +13.64 (recovery) and +0.516 ns (removal) at the slow corner, +12.33, +0.095,
+       +14.40 and +0.197 ns at the fast corner (ctrl_flow, clean-clone CI of 34eadc4).
+   * - R38
+     - serious
+     - W is registered at tap2's fall, but the sequencer sampled start and cal_req at clk's rise.
+       A start 5 ns after clk's fall misses W's edge and makes the phase's, so PH1 runs with the
+       idle word and C2 tracks for one clock from empty (about 3.3 LSB at +0.32 V). A cal_req
+       beside a start gives a calibration that samples vin, and rst_n's recovery into the tap2
+       registers fails by about 9 ns.
+     - start and cal_req are registered at clk's rise, and the sequencer and W read only those
+       copies (one clock more to begin, in the datasheet). rst_n reaches the tap2 registers
+       through a synchroniser on tap2.
+     - ``ctrl_tb`` with start and cal_req at 0.5, 5, 12 and 24.5 ns after clk's fall;
+       ``ctrl_flow`` (recovery and removal in logic_slack)
+     - done: ctrl_tb 0 failures, recovery +13.64 and +14.40 ns, removal +0.516 and +0.197 ns at the
+       slow and fast corners (clean-clone CI of 34eadc4)
+   * - R39
+     - moderate
+     - The ~tap1 inverter drives about 19 gates. If W changes just after tap1's fall, some free
+       plates open for about 0.2 ns in PH3 and close again before the strobe; a P change just after
+       tap1's rise does the same to b1i.
+     - The requirement counts from the gates' view: W unchanged until 0.4 ns after tap1's fall,
+       P until 0.5 ns after tap1's rise, as minimum output delays in the constraints. The local
+       buffers were later removed (design notes, Switch network), so the gates see the lines.
+     - ``edges`` (edge_glitches) at every corner with W and P at their earliest; ``ctrl_flow``
+     - done: no glitch at tt, ss_cold and ff_hot in either case; the routed controller keeps 0.785
+       and 0.268 ns over W's earliest move and 0.652 and 0.150 ns over P's at the slow and fast
+       corners (clean-clone CI of 34eadc4, and a timing session on the routed layout)
+   * - R40
+     - moderate
+     - The gates add about 136 devices to the column's 345. One conversion was estimated near 340 s
+       against 198 s, over the 5-minute row, and the DC bench near 390 s.
+     - Profile one conversion before taking the gates, and keep CI within 30 minutes and 200
+       CPU-minutes.
+     - ``make record-cpu`` before and after; the clean clone's CI time
+     - open: 431 s against 224 s for one conversion at tt, with 158 200 against 109 886 Newton
+       iterations, the gates' own edges being most of the rise (design notes, Simulation time).
+       The clean-clone CI took 41.7 minutes and 215 CPU-minutes, over its budget.
+   * - R42
+     - serious
+     - The taps bench loaded each line with an inv_1, but the routed controller puts buf_8 clock
+       roots on clk and tap2, and swnet's gates put their inputs on clk and tap1.
+     - The taps bench takes its loads from the routed netlist and from swnet's gates; tap1 and tap2
+       are driven through buffers from delay cells that carry no line.
+     - ``taps`` at every corner with the real loads
+     - done: tap1 0.327 to 0.540 ns after clk and the gap 0.332 to 0.542 ns (clean-clone CI of 34eadc4); at ss_cold and
+       85 C and at ff_hot and 0 C both stay inside 0.3 to 0.6 ns (signoff sim taps)
+   * - R43
+     - moderate
+     - adc_core had one vss for the amplifier, the latches and the drivers, tied to node 0 in every
+       bench, so no run could show the drivers' return current on the amplifier's sources.
+     - adc_core has an analog return (amplifier, latches) and a driver return (drivers, gates,
+       comparator logic), each with its own 0.5 Ohm in every bench, as the supplies have.
+     - ``adc_dc`` and ``ota_settle`` with the split returns
+     - done: codes and the common mode as in the Characteristics of the datasheet (clean-clone CI
+       of 34eadc4)

@@ -15,11 +15,11 @@ comparator gives two decisions a cycle, and a start-up calibration removes the c
 | Block | Source | Contents |
 |---|---|---|
 | amp | circuit/ota.sp, circuit/cmfb.sp, circuit/amp.sp | fully differential class-AB OTA whose input pair is biased through flipped voltage followers, with a switched-capacitor CMFB; drawn and extracted |
-| swnet | circuit/swnet.sp | C1, C2, C3, C4, CR1, CR2 and Cc on each side, transmission-gate switches and their drivers |
+| swnet | circuit/swnet.sp | C1, C2, C3, C4, CR1, CR2 and Cc on each side, transmission-gate switches and their gated drivers |
 | cmp15 | circuit/latch.sp, circuit/cmp15.sp | two dynamic latches with thresholds of plus and minus Vref/4 from input-pair width ratios |
 | hemcyc_ctrl | rtl/hemcyc_ctrl.sv | phase sequencer, combination B1 + (B0 >> 1), offset register |
 | bias | circuit/bias.sp | mirror from ibias, cascode levels and the CMFB reference vbcm, one for each group of columns |
-| taps | circuit/taps.sp | tap1 and tap2 from clk, two kit delay cells and a copy, one for each pair of columns |
+| taps | circuit/taps.sp | tap1 and tap2 from clk, kit delay cells and buffers, one for each pair of columns |
 
 adc_core (circuit/adc_core.sp) is one column: amp, swnet and cmp15. The bias cell and the taps
 block sit at the array's edge and are routed to the columns. The switch network, its control word
@@ -29,14 +29,14 @@ and the phase table are described in the switch network reference (doc/switches.
 
 | Port | Direction | Level |
 |---|---|---|
-| vdda, vss | supply | 1.14 to 1.26 V (OTA, CMFB, bias, comparator latches) |
-| vddd | supply | as vdda (switch drivers, comparator logic, controller) |
+| vdda, vssa | supply and its return | 1.14 to 1.26 V (OTA, CMFB, bias, comparator latches) |
+| vddd, vssd | supply and its return | as vdda (switch drivers, comparator logic, controller) |
 | vinp, vinm | input | vcm +/- vid/2, vid from -0.4 to 0.4 V, from the pixel's source follower |
 | vcm, vcmi, vrefp, vrefm | input | 0.6, 0.45, 0.8 and 0.4 V |
 | ibias | input | 5 uA into the bias cell |
 | ibias, vcasn, vcasp, vbcm | bias lines | from the bias cell to every column |
 | clk, rst_n, start, cal_req | input | vddd logic, clk 20 MHz at 50 % duty |
-| tap1, tap2 | input | vddd logic, from the taps block |
+| tap1, tap2 | input | vddd logic, from the taps block; tap1 goes to swnet's gates only |
 | code[9:0], valid, busy | output | vddd logic, code in offset binary |
 
 Vref is vrefp - vrefm = 0.4 V, full scale is 0.8 V peak to peak differential, and an LSB is
@@ -45,31 +45,41 @@ Vref is vrefp - vrefm = 0.4 V, full scale is 0.8 V peak to peak differential, an
 ## Timing
 
 After rst_n rises the column counts 16 clocks, refreshing the CMFB every other clock, before busy
-can rise. A start or cal_req that arrives during the count is held until it ends. A conversion
-runs PH1 to PH3 once and PH4 to PHC nine times, one clock each, so it takes 84 clocks. busy rises at
-the first PH1, and the code is valid for one clock after the last PHC. A start during the last PHC
-begins the next conversion at once.
+can rise. start and cal_req are registered at the rising edge, and the sequencer acts on the
+registered copy at the next one, so a conversion begins one clock after the edge that samples start.
+A start or cal_req that arrives during the count is held until it ends. A conversion runs PH1 to PH3
+once and PH4 to PHC nine times, one clock each, so it takes 84 clocks. busy rises at the first PH1,
+and the code is valid for one clock after the last PHC. A start registered at the edge that begins
+the last PHC (raised during the last PHB, or held high) begins the next conversion at once.
 
 | Clock of the conversion | Phase | Event |
 |---|---|---|
-| 1 | PH1 | begins at the edge that samples start (or ends the count with start held), busy rises |
+| 1 | PH1 | begins one clock after the edge that samples start (or ends the count with start held), busy rises |
 | 2, 3 | PH2, PH3 | first decision in the second half of PH3 |
 | 4 to 12 | PH4 to PHC, cycle 1 | decision in the second half of PHC |
 | 13 to 84 | cycles 2 to 9 | as cycle 1 |
 | after 84 | | code and valid from the edge that ends clock 84, valid for one clock, busy falls unless a conversion follows |
 
-The switches move in three ordered instants after each rising clock edge. Summing plates open at
-the edge, free plates open at tap1, and every switch closes at tap2. The column needs the
-following from the taps block:
+The switches move in three ordered instants after each rising clock edge, each made by the switch's
+own gate: summing plates open at clk's rise, free plates at tap1's rise, and every switch closes when
+the controller's present word P moves after tap2's rise (switch network reference, Timing). The
+controller delivers each switch bit as two levels, W (the next phase's word) and P, and the column
+needs the following of its lines:
 
-| Edge | Requirement |
+| Line | Requirement |
 |---|---|
 | tap1 after clk, rising and falling | 0.3 to 0.6 ns |
 | tap2 after tap1, rising and falling | 0.3 to 0.6 ns |
+| W (wn0 to wn31, rfwn) | settled at least 1 ns before clk's rise, unchanged until 0.4 ns after tap1's fall |
+| P (pn0 to pn31, rfpn) | unchanged until 0.5 ns after tap1's rise, settled at least 1 ns before clk's fall |
+| cmp_en | settled between tap2's rise and its fall |
 
-The lower bounds keep each opening ahead of the next move, and the upper bounds keep the settling
-time of each phase. The taps block meets them with a pair of columns on its lines. The controller
-as routed by the stock flow does not yet keep the order of the first two instants (see Open items).
+The lower bounds on tap1 and tap2 keep each opening ahead of the next move, and the upper bounds keep
+the settling time of each phase. W's and P's earliest moves keep every gate still while its bit's W
+and P agree and let a free plate open before a closing at ss_cold. The taps block meets its rows with
+a pair of columns on its lines, and the routed controller meets the requirement with slack at the
+kit's slow and fast corners (Characteristics, edge_order, edge_glitches, tap1_delay, tap2_gap and
+logic_slack). Each column puts about 60 fF of gate input on clk and 160 fF on tap1.
 
 ## Calibration
 
@@ -85,8 +95,9 @@ offset-free column averages 511.25 once noise spreads its codes.
 |---|---|---|---|---|---|
 | offset | 10 bits, two's complement | quarter LSB | -512 to +511 | 0 (rst_n) | halves upward, for the mean and again for the correction in whole LSBs |
 
-start and cal_req are sampled at rising edges. A request that cannot be served at once is held,
-and when both wait the calibration goes first.
+start and cal_req are registered at rising edges, and a request acts from the edge after the one
+that registers it. The table gives the state in the clock that follows that edge. A request that
+cannot be served at once is held, and when both wait the calibration goes first.
 
 | State | start | cal_req |
 |---|---|---|
@@ -119,35 +130,37 @@ signoff/amp.toml for amp's own rows) on the commit named.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 1 LSB (codes 102, 511, 920) | tt | extracted amp | signoff run of c84bbba |
-| dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | signoff run of c84bbba |
-| supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | signoff run of c84bbba |
-| settling: residue error 25 ns into PHC, largest residue step | at most 0.2 mV | 0.113 mV | ss_cold | extracted amp | signoff run of c84bbba |
-| phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | signoff run of c84bbba |
-| bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | signoff run of c84bbba |
-| ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | signoff run of c84bbba |
-| cmp_threshold_hi: +Vref/4 threshold error, mean magnitude plus 3 sigma of 30 samples | +-60 mV | 15.9 mV | ss_cold (worst) | schematic | signoff run of c84bbba |
-| cmp_threshold_lo: -Vref/4 threshold error, the same | +-60 mV | 21.0 mV | ss_cold (worst) | schematic | signoff run of c84bbba |
-| model_agreement: \|model code - transistor code\| at -0.32, 0 and +0.32 V | at most 1 LSB | 1 LSB (model 921, transistors 920 at +0.32 V at tt and ss_cold) | tt, ss_cold, ff_hot | model and extracted amp | signoff run of c84bbba |
-| dnl: largest \|DNL\| of a ramp | at most 0.7 LSB | 0.036 LSB | tt, ss_cold, ff_hot | model | signoff run of c84bbba |
-| missing_codes | none | none | tt, ss_cold, ff_hot | model | signoff run of c84bbba |
-| offset_calibrated: zero-input offset after calibration, sigma of 30 samples | at most 0.5 LSB | 0.28 LSB | tt | model | signoff run of c84bbba |
-| offset_uncalibrated: the same before calibration (printed) | none | 0.67 LSB | tt | model | signoff run of c84bbba |
-| noise: input-referred thermal noise, an estimate from .noise and kT/C (stretch) | at most 0.5 LSB rms | 0.79 LSB (0.75 at ss_cold, 0.97 at ff_hot), missed | tt | model | signoff run of c84bbba |
-| sndr: sine at 118.5 kHz (stretch) | at least 56 dB | 52.5 dB (53.0 at ss_cold, 51.0 at ff_hot), missed | tt | model | signoff run of c84bbba |
-| logic_bench: controller testbench around the model, failed checks | 0 | 0 |  | model and RTL | signoff run of c84bbba |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 |  | RTL | signoff run of c84bbba |
-| logic_route: routing, antenna and DRC violations of the routed controller | 0 | 0 (961 cells, 34584 um2 of core) | kit's slow and fast Liberty | routed controller | signoff run of c84bbba |
-| logic_slack: worst setup and hold slack, 5 % derate | at least 0 ns | setup -1.08 ns (slow), -0.32 ns (fast), hold +0.27 ns (slow), +0.10 ns (fast), missed | kit's slow and fast Liberty | routed controller | signoff run of c84bbba |
-| pair_crosstalk: A's code beside B converting a full-scale step, against A alone (stretch) | none | 0 LSB (code 920 alone and beside B, whose code is 1019), level +0.0037 LSB (920.44 to 920.45) | tt | extracted amp | signoff sim pair on b0eeea0 |
-| open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff run of signoff/amp.toml on c84bbba |
-| amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff run of signoff/amp.toml on c84bbba |
-| sampling_error (project): charge on C2 against the input, worst previous residue | at most 0.5 LSB | 0.35 LSB (0.27 at tt) | ff_hot | schematic | signoff run of c84bbba |
-| cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 14.2 mV (4.4 at tt, 4.9 at ff_hot) | ss_cold | extracted amp | signoff run of c84bbba |
-| phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | signoff run of c84bbba |
-| cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.5 mV (2.8 to 102.5 mV, 13 samples above 20 mV) | tt | extracted amp | signoff run of c84bbba |
-| tap1_delay (project): clk to tap1 at the far column of a pair | 0.3 to 0.6 ns | 0.415 to 0.578 ns | tt, ss_cold, ff_hot | schematic | signoff run of c84bbba |
-| tap2_gap (project): tap1 to tap2 at the far column of a pair | 0.3 to 0.6 ns | 0.335 to 0.483 ns | tt, ss_cold, ff_hot | schematic | signoff run of c84bbba |
+| dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 0 LSB (codes 102, 511, 921) | tt | extracted amp | clean-clone CI of 34eadc4 |
+| dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of 34eadc4 |
+| supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | clean-clone CI of 34eadc4 |
+| settling: residue error 25 ns into PHC, largest residue step | at most 0.2 mV | 0.119 mV | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
+| phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | clean-clone CI of 34eadc4 |
+| bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of 34eadc4 |
+| ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | clean-clone CI of 34eadc4 |
+| cmp_threshold_hi: +Vref/4 threshold error, mean magnitude plus 3 sigma of 30 samples | +-60 mV | 15.9 mV | ss_cold (worst) | schematic | clean-clone CI of 34eadc4 |
+| cmp_threshold_lo: -Vref/4 threshold error, the same | +-60 mV | 21.1 mV | ss_cold (worst) | schematic | clean-clone CI of 34eadc4 |
+| model_agreement: \|model code - transistor code\| at -0.32, 0 and +0.32 V | at most 1 LSB | 1 LSB (model 921, transistors 920 at +0.32 V at ss_cold; 0 elsewhere) | tt, ss_cold, ff_hot | model and extracted amp | clean-clone CI of 34eadc4 |
+| dnl: largest \|DNL\| of a ramp | at most 0.7 LSB | 0.036 LSB | tt, ss_cold, ff_hot | model | clean-clone CI of 34eadc4 |
+| missing_codes | none | none | tt, ss_cold, ff_hot | model | clean-clone CI of 34eadc4 |
+| offset_calibrated: zero-input offset after calibration, sigma of 30 samples | at most 0.5 LSB | 0.34 LSB | tt | model | clean-clone CI of 34eadc4 |
+| offset_uncalibrated: the same before calibration (printed) | none | 0.73 LSB | tt | model | clean-clone CI of 34eadc4 |
+| noise: input-referred thermal noise, an estimate from .noise and kT/C (stretch) | at most 0.5 LSB rms | 0.83 LSB (0.79 at ss_cold, 1.02 at ff_hot), missed | tt | model | clean-clone CI of 34eadc4 |
+| sndr: sine at 118.5 kHz (stretch) | at least 56 dB | 52.4 dB (52.9 at ss_cold, 50.9 at ff_hot), missed | tt | model | clean-clone CI of 34eadc4 |
+| logic_bench: controller testbench around the model, failed checks | 0 | 0 |  | model and RTL | clean-clone CI of 34eadc4 |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 |  | RTL | clean-clone CI of 34eadc4 |
+| logic_route: routing, antenna and DRC violations of the routed controller | 0 | 0 (1083 cells, 37384 um2 of core) | kit's slow and fast Liberty | routed controller | clean-clone CI of 34eadc4 |
+| logic_slack: worst setup, recovery, hold and removal slack, 5 % derate | at least 0 ns | +0.095 ns (hold, fast); setup +9.43 and +12.33 ns, recovery +13.64 and +14.40 ns, hold +0.253 ns, removal +0.516 and +0.197 ns at the slow and fast corners | kit's slow and fast Liberty | routed controller | clean-clone CI of 34eadc4 |
+| pair_crosstalk: A's code beside B converting a full-scale step, against A alone (stretch) | none | 0 LSB (code 920 alone and beside B, whose code is 1019), level -0.0050 LSB (920.574 to 920.569) | tt | extracted amp | clean-clone CI of 34eadc4 |
+| open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff/amp.toml in the clean-clone CI of 34eadc4 |
+| amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff/amp.toml in the clean-clone CI of 34eadc4 |
+| sampling_error (project): charge on C2 against the input when its summing plate opens, worst previous residue | at most 0.5 LSB | 1.33 LSB (0.97 at tt, 0.82 at ff_hot), missed | ss_cold | schematic | clean-clone CI of 34eadc4 |
+| cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 15.1 mV (5.8 at tt, 4.6 at ff_hot) | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
+| phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
+| cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.9 mV (2.1 to 104.4 mV, 11 samples above 20 mV) | tt | extracted amp | clean-clone CI of 34eadc4 |
+| tap1_delay (project): clk to tap1 at the far column of a pair | 0.3 to 0.6 ns | 0.327 to 0.540 ns | tt, ss_cold, ff_hot | schematic | clean-clone CI of 34eadc4 |
+| tap2_gap (project): tap1 to tap2 at the far column of a pair | 0.3 to 0.6 ns | 0.332 to 0.542 ns | tt, ss_cold, ff_hot | schematic | clean-clone CI of 34eadc4 |
+| edge_order (project): least time from a summing plate's opening to a free plate's, and from an opening to a closing, at either end of the timing requirement | at least 0.1 ns | 0.265 ns (0.327 ns to a closing) | ss_cold | schematic | clean-clone CI of 34eadc4 |
+| edge_glitches (project): switch gates that move while their bit's W and P agree | 0 | 0 | tt, ss_cold, ff_hot | schematic | clean-clone CI of 34eadc4 |
 
 ## Typical characteristics
 
@@ -195,13 +208,15 @@ The rows below are measured and not met. signoff/pending lists them with their r
 
 | Item | Figure | Limit | Run |
 |---|---|---|---|
-| logic_slack: the routed controller opens summing plates up to 1.33 ns after clk, after tap1 may arrive, and P may miss W at tap2 | setup -1.08 ns at the kit's slow corner, -0.32 ns at its fast corner | at least 0 ns | signoff run of c84bbba |
-| Vds - Vdsat of the FVF feedback devices and the bias replica | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn) at ff_hot | 0.1 V (plan) | make record-op on 0494901 |
-| Output common mode under mismatch | 2.8 to 102.5 mV over 30 samples, 13 above 20 mV | 20 mV, as at the nominal sample | signoff run of c84bbba |
-| noise and sndr (stretch rows) | 0.79 LSB rms and 52.5 dB at tt | 0.5 LSB and 56 dB | signoff run of c84bbba |
+| sampling_error: the pixel line has not settled from the worst previous charge on C2 when C2's summing plate opens after PH2 | 1.33 LSB at ss_cold, 0.97 at tt, 0.82 at ff_hot | 0.5 LSB | clean-clone CI of 34eadc4 |
+| Vds - Vdsat of the FVF feedback devices and the bias replica | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn) at ff_hot | 0.1 V (plan) | make record-op and signoff sim ota_op at ff_hot on 34eadc4 |
+| Output common mode under mismatch | 2.1 to 104.4 mV over 30 samples, 11 above 20 mV | 20 mV, as at the nominal sample | clean-clone CI of 34eadc4 |
+| noise and sndr (stretch rows) | 0.83 LSB rms and 52.4 dB at tt | 0.5 LSB and 56 dB | clean-clone CI of 34eadc4 |
 
 The column's benches run the controller in d_cosim with 0.4 to 0.5 ns from each input edge to
-its outputs, so they convert as designed. The routed controller does not yet meet that timing.
+its outputs. The routed controller delivers its lines within the column's timing requirement with
+slack, and the edges themselves are made at the switches, so the benches see the order that the
+silicon would.
 
 The crosstalk figure covers two columns on one bias cell. No number of columns for one bias cell
 is given beyond the pair, because each column's clock kick on vcasn and vcasp recovers more slowly

@@ -103,6 +103,45 @@ drivers that move one bit at a time, C2's summing plate opening 0.41 ns before i
 0.33 at ss_cold and 0.36 at ff_hot (sampling, signoff sim), so the row is met. The share of the
 old figure that came from the switch edges rather than the line was not isolated.
 
+**Sampling error read after the free plate's kick.** The bench read C2 just before its free plate's
+nmos gate fell, after the summing plate had opened. The old drivers turned the pmos gate off first,
+and its kick reached the voltage across C2 through the summing plate's own capacitance, though not
+the charge frozen there, and cancelled most of the line's shortfall. With the gated drivers the nmos
+gate moves first, and the bench now reads C2 before either free-plate gate moves: 0.97 LSB at tt,
+1.33 at ss_cold and 0.82 at ff_hot (sampling, clean-clone CI of 34eadc4). Read the same way, the
+previous drivers give 0.99, 1.30 and 0.81 LSB (the same decks at HEAD, run in a scratch copy), so
+the row was never met. The line still stands 0.71 mV short of the input at the end of PH2 at tt,
+after 24 mV at the PH2 edge. sampling_error is in the pending list, and the fix (less charge on C2
+when it joins the line, or a faster line) is not built.
+
+**Free plates slower than the closings.** The first gated driver was an o21ai on the true lines with
+~clk and ~tap1 from a local inverter each, its output on the pmos gates and an inverter on the nmos
+gates. The o21ai's two series pmos pulling about 100 fF of pmos gate opened a free plate 0.76 ns
+after tap1 at ss_cold, while a summing plate closed 0.20 ns after P moved, so P would have had to
+wait 0.66 ns after tap1 to keep 0.1 ns of order (a scratch run of swnet's drivers at ss_cold). The
+gate is now an a21oi on the complemented lines, whose output is the nmos gate and whose inverter
+drives the wider pmos gates, and a summing-plate bit needs no inverter at all. The same case then
+opened the free plate 0.57 ns after tap1 with the local buffers.
+
+**Refresh switches joined at the closing edge.** The refresh switches take rs and rsb as
+complements, so every change passes through a moment where both positions conduct. With rs from the
+gate and rsb from an inverter after it, rs rose first at the closing edge, and for about 0.25 ns
+vcmfb was joined to vbcm through both bottom switches while the refresh capacitors still held their
+new charge. vbcm fell by 28 mV in that moment, the capacitors stored the wrong level, and the output
+common mode settled 20 to 28 mV above vcm at tt (a scratch run of adc_dc's deck, 26 mV at the first
+PH2, cm_err 28.7 mV). rsb now leads from a non-inverting a21o and rs follows through an inverter, as
+with the first drivers, and the DC bench gives 4.3 mV at the first PH2 and cm_err 5.7 mV at tt
+(adc_dc, clean-clone CI of 34eadc4).
+
+**Local buffers on clk and tap1.** The gates first took clk and tap1 through a local buffer each
+(buf_2 and buf_4). Each buffer added about 0.23 ns to every opening at ss_cold, and the edge bench
+read an order of 0.074 ns from q1o's opening to q1z's closing at PH8 to PH9 at ss_cold with P at its
+earliest (against 0.1 ns). The buffers' own edges also cost about a quarter of the column's
+simulation time (132 s against 100 s of CPU and 50 601 against 39 018 Newton iterations for 30
+clocks of adc_dc's deck at tt). The gates now take the lines directly, which puts about 60 fF on
+each column's clk and 160 fF on its tap1, and the taps block drives tap1 through a buf_16. The edge
+bench then reads 0.265 ns at ss_cold (edges, clean-clone CI of 34eadc4).
+
 ## Residue settling
 
 The first column's PHC began with CR1 and CR2 joining the output empty, so the output fell from
@@ -211,12 +250,57 @@ figures moved with the capacitance at X (below): offset after calibration 0.34 t
 0.64 to 0.67 LSB, noise 0.77 to 0.79 LSB at tt (0.73 to 0.76 LSB of it the OTA's) and SNDR 52.8 to
 52.5 dB. The rise of the OTA's share with the heavier X was not traced further.
 
-**Timing requirement at its ends.** adc_dc with the taps at the late end of the requirement
-(tap1 0.6 ns, tap2 1.2 ns after clk) at ss_cold and at the early end (0.3 and 0.6 ns) at ff_hot,
-both at vid = +0.32 V (`make record-taps-ends` on 08c13b4's tree): 920 at a level of 920.70 at ss_cold
-and 921 at 921.31 at ff_hot, against 920.71 and 921.30 with the bench's own taps (signoff run of
+**Timing requirement at its ends.** adc_dc with the taps at the late end of the requirement (tap1
+0.6 ns, tap2 1.2 ns after clk) at ss_cold and at the early end (0.3 and 0.6 ns) at ff_hot, both at
+vid = +0.32 V (`make record-taps-ends` on 08c13b4's tree): 920 at a level of 920.70 at ss_cold and
+921 at 921.31 at ff_hot, against 920.71 and 921.30 with the bench's own taps (signoff run of
 08c13b4). The output common mode stays within 14.1 mV and 4.9 mV of vcm, and the model agrees within
 1 LSB (921 and 921).
+
+**Gated drivers.** With a gate a bit on clk or tap1, one conversion at tt (`make record-cpu`, the
+change's tree and the tree before it run side by side on an otherwise idle machine) took 431 s of
+CPU against 224 s: 38 919 accepted and 10 586 rejected time points against 29 231 and 6 547, and 158
+200 Newton iterations against 109 886 at 2.41 against 1.83 ms of matrix load each. The device count
+explains the cost of an iteration. The iterations come from the gates' own edges. In a scratch PWL
+run of 30 clocks of the column (ota_settle's first transient), the gated drivers took 21 650
+iterations, the same drivers with clk and tap1 held low 15 357, the old drivers 15 549, and each
+group of gates alone on its edge about 19 000. In the second half of a clock, where the old drivers
+moved nothing, clk's and tap1's falls and W's move now kick every gate by up to 24 mV, and the time
+step follows the kicks into the switches and the capacitors. A characterisation took 58 s against 43
+s.
+
+Tried on the same scratch run, in Newton iterations: local buffers on clk and tap1, 28 239 (removed,
+Switch network); the o21ai driver of the plan with its local inverters, 26 831, and with a second
+inverter a transmission gate, 26 790, both with more devices; a21oi_1 in place of a21oi_2, 20 270;
+clk on the gate's input next to the supply, 22 547; tap1 falling with clk, 20 230; tap1 and tap2
+falling with clk and W moving 0.45 ns after clk's fall, 19 103. The last would need a taps block whose
+taps fall with clk and a new requirement for W, so it is a change of the switch timing, and it is not
+built. No bit can go without its gate: worked through every word change of the phase table, each summing
+plate leaves at some edge where free plates open, and each free plate at some edge where switches
+close.
+
+**CI with the gated drivers.** The clean-clone .ci/run of 34eadc4 took 41.7 minutes and 215
+CPU-minutes on 8 cores (12 903 s of user and system time from /usr/bin/time), against 23.5 minutes
+and 118 CPU-minutes for d64b2d5, and is over both of its aims. The nine DC benches took 4168 s of
+transistor conversion (440 to 486 s each) and 620 s of characterisation, model_offset's 30 samples
+2431 s of characterisation, and the pair 445 and 1072 s. The pair's row is the last of the locked
+limits, so its runs began about 22 minutes in, and the stepped run alone then took 18 minutes. On a
+machine of two cores the same work would take about 110 minutes, close to CI's limit of 120. Nothing
+was taken out of CI to make room: every run in it belongs to a row, and each gate a bit is needed
+(above).
+
+**Figures that moved with the gated drivers** (CI of 34eadc4 against CI of 811f1c0 and the signoff
+run of c84bbba): the codes at tt became 102, 511, 921 (920 before at +0.32 V), so model_agreement is
+0 at tt and stays 1 LSB at ss_cold; the level gap is -0.36 to +0.36 LSB at ss_cold as before.
+settling 0.113 to 0.119 mV and cm_error 14.2 to 15.1 mV at ss_cold (4.4 to 5.8 mV at tt). The
+model's noise estimate rose from 0.79 to 0.83 LSB at tt, with the OTA's part 0.71 LSB and the
+summing nodes' 0.28 LSB, and SNDR fell from 52.5 to 52.4 dB; offset_calibrated rose from 0.28 to
+0.34 LSB and offset_uncalibrated from 0.67 to 0.73 LSB. The rise of the noise with the gates was not
+traced. The charge stored at the PHC to PH4 edge grew from 0.23 to 0.32 fC on C1 and from 0.31 to
+0.43 fC on CR1 and CR2 at ff_hot (make record-inject on 34eadc4 against 92d0f7d), while the strobe
+now ends 0.81 ns after C1's summing gate has crossed, against 0.14 ns. The back-to-back case still
+gives 513 (make record-b2b on 34eadc4), and ota_op's least margins are unchanged (-90.4 mV at
+ss_cold, -91.1 mV at ff_hot).
 
 ## Crossings and operating margins
 
@@ -270,8 +354,8 @@ one pair of constants at the top of the layout script.
 stub at x = 2.03 um met xm2's nbb stub at 1.98 um. nbb's track stays above np, d1, d2 and t1, and
 the script says so where the tracks are ordered.
 
-**Metal2 spacing at the follower sinks (DRC M2.b).** xm1's d1 stubs at +-9.6 um ran past the stubs of
-xmsa and xmsb at +-9.23 um once d1's track sat below theirs. d1 and na stay above nca and ncb.
+**Metal2 spacing at the follower sinks (DRC M2.b).** xm1's d1 stubs at +-9.6 um ran past the stubs
+of xmsa and xmsb at +-9.23 um once d1's track sat below theirs. d1 and na stay above nca and ncb.
 
 **Short drain stubs (DRC M2.d).** With the channel under the input row 3.6 um below it, the drain
 stubs fell under Metal2's least area. The channel sits 4.0 um below the row.
@@ -427,24 +511,24 @@ as do thresholds of 0.2 and -0.2 V (DNL 0.34 LSB). A high threshold of 0.23 V le
 missing, because residues then leave the +-Vref range (tests/test_model.py and scratch ramps of
 the model). The thresholds therefore have the +-Vref/4 of redundancy at every decision.
 
-**Noise above the stretch row.** The model's noise estimate is 0.77 LSB rms at tt against the
-0.5 LSB of the stretch row, and its SNDR near Nyquist 52.8 dB against 56 dB (model, clean-clone CI
-of ce60af3; 0.73 and 0.95 LSB, 53.2 and 51.3 dB at ss_cold and ff_hot). Nearly all of it is the OTA: the
-integrated differential output noise of the hold networks from .noise is 0.33 to 0.72 mV rms
+**Noise above the stretch row.** The model's noise estimate is 0.77 LSB rms at tt against the 0.5
+LSB of the stretch row, and its SNDR near Nyquist 52.8 dB against 56 dB (model, clean-clone CI of
+ce60af3; 0.73 and 0.95 LSB, 53.2 and 51.3 dB at ss_cold and ff_hot). Nearly all of it is the OTA:
+the integrated differential output noise of the hold networks from .noise is 0.33 to 0.72 mV rms
 (PH3 0.33 mV, PH5 0.72 mV), which the model adds to the output at the end of each hold phase and
 which alone gives 0.73 LSB. The kT/C of the summing nodes' resets gives 0.24 LSB, that of the
 emptied plates 0.12 LSB and that of the input sample 0.10 LSB. The noise figures of the hold
-networks include the thermal noise of their own switches, so the model adds no separate kT/C for
-the capacitors that sample the output. These rows gate nothing, and lowering the OTA's noise is
-left for work beyond the specification.
+networks include the thermal noise of their own switches, so the model adds no separate kT/C for the
+capacitors that sample the output. These rows gate nothing, and lowering the OTA's noise is left for
+work beyond the specification.
 
 **Agreement at +0.32 V.** At tt and ss_cold the transistor column gives 920 for +0.32 V and the
-model 921, one LSB apart and at the limit (model_dc, clean-clone CIs of 4bbe43c and ce60af3). The model
-converts to 921.16 at tt and 921.08 at ss_cold on a continuous scale (ideal 921.35), so the
+model 921, one LSB apart and at the limit (model_dc, clean-clone CIs of 4bbe43c and ce60af3). The
+model converts to 921.16 at tt and 921.08 at ss_cold on a continuous scale (ideal 921.35), so the
 transistors lose at least another 0.16 and 0.08 LSB at 80 % of full scale that the model does not
-hold. At ff_hot both give 921. The characterisation measures residue errors at zero input
-only, so a signal-dependent error, such as the charge that the input switches leave as they open,
-is not in the model.
+hold. At ff_hot both give 921. The characterisation measures residue errors at zero input only, so a
+signal-dependent error, such as the charge that the input switches leave as they open, is not in the
+model.
 
 The DC bench now converts each point on transistors and on the model in one run, and prints both
 on a continuous scale (transistor_level from the decisions and the last PHC residue, model_level
@@ -464,16 +548,16 @@ now counts as held when its error is that of the rest point within 5 mV, and the
 error must stay under 30 mV. The logs of the 12 samples pass that test with the whole sweep of
 +-0.6 V.
 
-**Characterisation time.** One characterisation takes 97 to 167 s of one thread (model, model_dc
-and the 30 model_offset samples, clean-clone CI of ce60af3 with every core busy), and the model's
-benches add about 190 CPU-minutes to CI, which now takes 430 CPU-minutes and 61 minutes on 8
-cores. The nine whole-column runs of model_dc (854 to 877 s each) are most of that, so the
-column's simulation time is still the lever for the CI time. Of one characterisation, the zero-input transient of one cycle
-about 58 s, the loop gain and .noise of the eight hold networks about 46 s (three operating points
-each), the threshold search 15 s, the gain table 8 s and the capacitors 5 s (one run at tt,
-signoff sim). Source stepping made
-the operating points three times faster, but failed one of them at ss_cold and stopped one mismatch
-sample's transient, so the default strategy stays.
+**Characterisation time.** One characterisation takes 97 to 167 s of one thread (model, model_dc and
+the 30 model_offset samples, clean-clone CI of ce60af3 with every core busy), and the model's
+benches add about 190 CPU-minutes to CI, which now takes 430 CPU-minutes and 61 minutes on 8 cores.
+The nine whole-column runs of model_dc (854 to 877 s each) are most of that, so the column's
+simulation time is still the lever for the CI time. Of one characterisation, the zero-input
+transient of one cycle about 58 s, the loop gain and .noise of the eight hold networks about 46 s
+(three operating points each), the threshold search 15 s, the gain table 8 s and the capacitors 5 s
+(one run at tt, signoff sim). Source stepping made the operating points three times faster, but
+failed one of them at ss_cold and stopped one mismatch sample's transient, so the default strategy
+stays.
 
 Each run now characterises only what its figures use. The DC bench's model conversion has no
 noise, so its characterisation runs no .noise, and the column's transient is lighter without the
@@ -495,34 +579,61 @@ sim on 08c13b4's tree with the new deck).
 
 ## Controller
 
-**Switch order against tap1.** A free plate opens at tap1 only if W has changed before tap1 reaches
-its gate. Otherwise the term P & ~W & ~tap1 never rises, and the free plate opens with W, together
-with its summing plate. In the routed controller the clock-edge moves reach sw 1.33 ns after clk's
-edge at the kit's slow corner and 0.57 ns at its fast corner, 5 % derate included (0.56 ns of clock
-tree and 0.28 ns from clock to output at the slow corner). tap1 may come 0.3 ns after clk and
-reaches sw 0.46 ns later at the slow corner and 0.20 ns later at the fast corner, so the order is
-lost at both corners. Against tap1's edge at the port the slack is -1.08 and -0.32 ns (ctrl_flow,
-signoff run of c84bbba). The order would hold by construction if the summing plates opened on clk
-itself, as the free plates open on tap1, with W registered half a period earlier. A later lower
-bound for tap1 would instead take settling time from every phase. Neither is built.
+**Switch order against tap1.** In the first controller the word moved at clk's edge and tap1's, and
+the free plates opened at tap1 only if the word had moved before tap1 reached the driver. In the
+routed controller the clock-edge moves reached sw 1.33 ns after clk at the kit's slow corner (0.56
+ns of clock tree and 0.28 ns from clock to output), while tap1 may come 0.3 ns after clk, so a free
+plate could open with its summing plate, and the slack was -1.08 ns at the slow corner and -0.32 ns
+at the fast corner (ctrl_flow, signoff run of c84bbba). The edges are now made at the switches. The
+controller registers the next phase's word W at tap2's fall and copies it into P at tap2's rise, and
+each switch's gate in swnet opens a leaving summing plate at clk's rise and a leaving free plate at
+tap1's rise (Switch network). The controller delivers only levels, and the column's timing
+requirement states them (datasheet, Timing).
 
-**Word hand-off to tap2.** P takes W at tap2's rise, which may come 0.6 ns after clk. The flow
-builds the two trees apart, and clk's reaches the W registers in 0.56 ns at the slow corner while
-tap2's reaches P in 0.30 ns. P's clock then leads W's by 0.35 ns, less than W's clock-to-output
-delay and P's setup time, and the slack is -0.30 ns at the slow corner and +0.19 ns at the fast
-corner (same run). With the benches' 0.82 ns it is still -0.08 ns at the slow corner (a timing
-session on the same layout). A missed edge would close every closing switch one clock late. Equal
-latencies for the two trees, or a later lower bound for tap2, would meet it. Neither is built.
+**Word hand-off to tap2.** P took W at tap2's rise with W registered at clk's rise, so the two had
+the 0.3 to 0.6 ns between the edges less the difference of the two clock trees, and missed by 0.30
+ns at the slow corner (same run). W is now registered at tap2's fall, half a period before P takes
+it.
+
+**enable into tap2's domain.** The first routed run of the new controller missed setup by 0.065 ns
+at the slow corner on the path from enable, registered at clk's rise, to cmp_en at tap2's rise,
+which again had only the gap between the edges while clk's tree is the slower one. enable is now
+registered at tap2's fall from phase_next, with W, so every path from clk's registers into tap2's
+has half a period. With it the routed controller has no violation and slack of +9.43 ns (setup),
++13.64 ns (recovery), +0.253 ns (hold) and +0.516 ns (removal) at the slow corner and +12.33,
++14.40, +0.095 and +0.197 ns at the fast corner, 1083 cells and 37384 um2 of core (ctrl_flow,
+clean-clone CI of 34eadc4). The word lines keep 0.785 and 0.268 ns over their earliest move after
+tap1's fall, and 0.652 and 0.150 ns after tap1's rise, at the slow and fast corners (a timing
+session on the same layout).
+
+**Requests against W.** W is taken at tap2's fall from the phase that the next rising edge will
+enter, so a start or a cal_req that arrived between the two would start a phase whose word was never
+given. start and cal_req are registered at clk's rise, and the sequencer and W read only those
+copies, so a conversion begins one clock later than before. rst_n reaches the tap2 registers through
+a two-stage synchroniser on tap2's rise, so they leave reset at tap2's second rise and the first two
+idle clocks after a reset carry no refresh.
 
 ## Pair of columns
 
 **One taps block on two columns at ss_cold.** With both columns' tap lines on the two delay cells,
 the gap from tap1 to tap2 grew from 0.52 to 0.62 ns at ss_cold (0.72 ns with three columns), over
-the 0.6 ns that a column allows, because the second cell drove the lines and the first cell's
-output slowed with the second column's inputs (scratch runs of the taps bench with a second
-column's load). tap2 now counts from a copy of tap1's cell that carries no line, and a buf_2 drives
-the tap2 lines. With a pair's load at the far column the taps bench gives tap1 0.415 to 0.578 ns
-and the gap 0.335 to 0.483 ns over tt, ss_cold and ff_hot (signoff run of 00b2209). A taps block serves one pair of columns.
+the 0.6 ns that a column allows, because the second cell drove the lines and the first cell's output
+slowed with the second column's inputs (scratch runs of the taps bench with a second column's load).
+tap2 now counts from a copy of tap1's cell that carries no line, and a buf_2 drives the tap2 lines.
+With a pair's load at the far column the taps bench gives tap1 0.415 to 0.578 ns and the gap 0.335
+to 0.483 ns over tt, ss_cold and ff_hot (signoff run of 00b2209). A taps block serves one pair of
+columns.
+
+**Taps block under the gates' load.** With swnet's gates on the lines (about 160 fF of tap1 and 60
+fF of clk a column) and the routed controller's buf_8 clock roots on clk and tap2, the taps block of
+three cells gave tap1 0.634 ns after clk at ss_cold, over the 0.6 ns of the requirement (taps bench,
+scratch run). A delay cell that carries no line now sets tap1 and a buf_4 and a buf_16 drive the
+pair's lines. tap2 counts from a buffered branch of the same cell through two more delay cells,
+the first between two inverters, because the delay cell's output falls slower than it rises: each
+edge of tap2 then carries one slow fall, and the gap is alike at both edges. tap1 comes 0.327 to
+0.540 ns after clk and the gap is 0.332 to 0.542 ns over the three corners (taps, clean-clone CI of
+34eadc4), and both stay inside 0.3 to 0.6 ns at ss with 85 C and at ff with 0 C (signoff sim taps
+with --at temp).
 
 **Two d_cosim instances crash ngspice.** A deck with two instances of the controller stopped with a
 segmentation fault after "Duplicate value 1 in cm_irreversible()", also with the second instance

@@ -18,7 +18,7 @@ the input, the output, a reference or vcm).
 ## Control word
 
 The controller drives 32 switch bits, the CMFB refresh bit rf and the comparator enable. A bit at 1
-closes its switch on both sides. VR is applied through b1p, b1n, b1z (C1) and b2p, b2n, b2z (C2): p puts vrefp on the p side
+closes its switch on both sides. Each bit reaches swnet on two lines, W and P (Timing). VR is applied through b1p, b1n, b1z (C1) and b2p, b2n, b2z (C2): p puts vrefp on the p side
 and vrefm on the m side (VR = +Vref), n the reverse (VR = -Vref), z puts vcm on both (VR = 0).
 
 | Bit | Name | Switch |
@@ -105,43 +105,46 @@ before busy can rise. A start or cal_req that arrives during the count is held u
 
 ## Timing
 
-The controller registers the word W at the rising clock edge and copies it into a second register P
-at the rising edge of tap2. tap1 and tap2 are delayed copies of clk, made once at the array's edge
-by the taps block (kit delay cells and a buffer) and routed to every column
-with the clock. The outputs move in three ordered instants after each rising edge.
+Each bit leaves the controller on two lines, both complemented: W (wn0 to wn31, rfwn), the next
+phase's word, registered at tap2's fall half a clock before its phase begins, and P (pn0 to pn31,
+rfpn), the present word, which takes W at tap2's rise. tap1 and tap2 are delayed copies of clk, made
+once at the array's edge by the taps block and routed to every column with the clock. Each bit's
+driver in swnet is one kit gate that closes the switch while P and (W or not edge), where the edge
+is clk for a summing-plate bit and tap1 for a free-plate bit and rf, so the switches move in three
+ordered instants after each rising edge, each made at the switch itself:
 
-| Instant | Switches that move | Output |
+| Instant | Switches that move | Gate |
 |---|---|---|
-| clock edge | summing-plate switches that open (xr, sr, a*, r*) | P & W |
-| tap1 | free-plate switches that open (b*, q*) and rf | (P & W) \| (P & ~W & ~tap1) |
-| tap2 | every switch that closes, cmp_en | W, once P has taken it |
+| clk's rise | summing-plate switches that open (xr, sr, a*, r*) | W is 0 and the edge rises |
+| tap1's rise | free-plate switches that open (b*, q*) and rf | W is 0 and the edge rises |
+| P's move after tap2's rise | every switch that closes, and cmp_en | P takes W, which is 1 |
 
 A capacitor that starts to hold therefore opens its summing plate first, and the charge that its
 free-plate switch injects on opening has no path onto it. A free plate that changes source opens
-before the new switch closes. The comparator's strobe is cmp_en and not tap2, from one nor2b cell, so
-it evaluates from tap2's fall in the second half of PH3 and PHC and resets at tap2's rise, after the
-summing plates of C1, CR1 and CR2 have opened.
+before the new switch closes. When clk and tap1 fall, every gate follows P, which equals W by then,
+and W moves only after tap1's fall, so nothing moves in the second half of a clock. The controller's
+own clock trees set none of these instants. It must only deliver its lines within the column's timing
+requirement (datasheet, Timing), which the routed controller meets with slack at the kit's slow and
+fast corners.
 
-A column needs tap1's edges 0.3 to 0.6 ns after clk's and tap2's 0.3 to 0.6 ns after tap1's. The
-lower bound keeps the free plates' openings behind the summing plates' and the closings behind both,
-and the upper bound keeps the settling time of each phase.
+The gate is an a21oi on the complemented lines, with the edge on the input next to its output. Its
+output drives the nmos gates of both sides, and an inverter after it drives the pmos gates of a
+transmission gate (inv_4 for the 24 um of the output switches, inv_2 for 12 um elsewhere), so a
+summing-plate bit needs no inverter. The output short shares xr's driver, since no free plate meets
+the outputs in a reset phase. The CMFB's refresh switches take rs and rsb as complements, so rsb
+leads from a non-inverting a21o and rs follows through an inverter: with rs leading, the closing edge
+joined vcmfb to vbcm while the refresh capacitors still held their new charge. The gates take clk
+and tap1 straight from the column's lines, about 60 fF on clk and 160 fF on tap1 a column.
 
-The taps block serves one pair of columns. tap2 counts from a copy of tap1's delay cell that
-carries no line, and a buffer drives the tap2 lines, so the gap does not grow with the load. With a
-pair's load, at the far column (taps bench, rising and falling edges, signoff run of 00b2209):
+The comparator's strobe is cmp_en and not tap2, from one nor2b cell, so it evaluates from tap2's fall
+in the second half of PH3 and PHC and resets at tap2's rise, after the summing plates of C1, CR1 and
+CR2 have opened.
 
-| Delay (50 %) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| clk to tap1 | 0.46 to 0.48 ns | 0.55 to 0.58 ns | 0.42 ns |
-| tap1 to tap2 | 0.37 to 0.39 ns | 0.45 to 0.48 ns | 0.34 ns |
-
-The column's benches drive tap1 and tap2 at 0.42 and 0.82 ns after clk at every corner.
-
-The d_cosim bridges add about 0.45 ns to each instant. Each bit has its own driver of two kit
-inverters: the first gives the inverted bit to the PMOS gates of a transmission gate, the second the bit
-to the NMOS gates, so a switch moves only when its own bit changes. The output short shares xr's
-driver, since no free plate meets the outputs in a reset phase. rf drives rs and rsb, which also drive
-the refresh switches of the CMFB.
+The taps block serves one pair of columns. A delay cell that carries no line sets tap1, and a buf_16
+drives both columns' tap1 lines. tap2 counts from a buffered branch of the same cell through two more
+delay cells, the first between two inverters, so that each edge of tap2 passes one slow fall of a
+delay cell and the gap is alike at both edges, and a buf_2 drives the tap2 lines. The column's benches drive tap1 and tap2 at 0.42 and 0.82 ns after clk at every
+corner, and the edge bench puts clk, tap1 and the lines at both ends of the requirement.
 
 ## Calibration
 
