@@ -36,9 +36,9 @@ PHASES = {
 FREE = [name for name in NAMES if name[0] in "bq"]
 
 # The controller's lines, complemented (wn, pn, rfwn, rfpn), after a rising edge: P at tap2's rise
-# plus the bridges' lag, and W half a period earlier, at tap2's fall. tap1 and tap2 sit at the delays that the benches give them at
-# every corner, inside the column's timing requirement (tap1 0.3 to 0.6 ns after clk, tap2 0.3 to
-# 0.6 ns after tap1).
+# plus the bridges' lag, and W half a period earlier, at tap2's fall. tap1 and tap2 sit at the
+# delays that the benches give them at every corner, inside the column's timing requirement (tap1
+# 0.3 to 0.6 ns after clk, tap2 0.3 to 0.6 ns after tap1).
 PERIOD, FIRST_EDGE, EDGE = 50e-9, 25e-9, 0.2e-9
 LAG, TAP1, TAP2 = 0.5e-9, 0.42e-9, 0.82e-9
 
@@ -102,12 +102,18 @@ def select_sources(param, when_set, when_clear):
             for node in control_nodes()]
 
 
-def pwl_sources(sequence, prefix=""):
-    clocks = steps(sequence)
+def line_levels(clocks):
+    """Each complemented line's level a clock, W and P alike, since W leads P only in time."""
     levels = {}
     for bit in range(len(NAMES)):
         levels[f"wn{bit}"] = levels[f"pn{bit}"] = [1 - (word(phase) >> bit & 1) for phase, _, _ in clocks]
     levels["rfwn"] = levels["rfpn"] = [1 - refresh for _, _, refresh in clocks]
+    return levels
+
+
+def pwl_sources(sequence, prefix=""):
+    clocks = steps(sequence)
+    levels = line_levels(clocks)
     levels["cmp_en"] = [int(first and phase[:3] in ("ph3", "phc")) for phase, first, _ in clocks]
     lines = []
     for node, values in levels.items():
@@ -154,11 +160,7 @@ def edge_sources(sequence):
 
     lines = [f"vclk clk 0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} {EDGE:.4g} {EDGE:.4g} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})",
              f"vtap1 tap1 0 pulse(0 {{vdd}} {instant('tap1', 1)} {EDGE:.4g} {EDGE:.4g} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})"]
-    levels = {}
-    for bit in range(len(NAMES)):
-        levels[f"wn{bit}"] = levels[f"pn{bit}"] = [1 - (word(phase) >> bit & 1) for phase, _, _ in clocks]
-    levels["rfwn"] = levels["rfpn"] = [1 - refresh for _, _, refresh in clocks]
-    for node, values in levels.items():
+    for node, values in line_levels(clocks).items():
         kind = "w" if node.startswith(("wn", "rfwn")) else "p"
         points = [f"0 {{{values[0]}*vdd}}"]
         for edge in range(1, len(values)):
