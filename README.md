@@ -82,7 +82,7 @@ signoff/pending with their reasons.
 | Controller through the stock OpenROAD flow: routing, antenna and DRC violations | 0 (1083 cells, 37384 um2 of core) | 0 | kit's slow and fast Liberty | routed controller | ctrl_flow, CI |
 | Controller slack with a 5 % derate: setup, recovery, hold, removal | +9.43, +13.64, +0.253, +0.516 ns (slow); +12.33, +14.40, +0.095, +0.197 ns (fast) | 0 ns | kit's slow and fast Liberty | routed controller | ctrl_flow, CI |
 | Planted faults: a summing-plate driver on tap1; C2's p-side input switch on vinm; xmfa gated from xp in the layout; the latch's reference pair 3 um wide; the calibration average shifted by one bit | caught by edge_order, by LVS, by dnl and by logic_bench; the input-switch fault moves sampling_error to 512 LSB, but that row is missed without it, so it is pending | caught | | | CI |
-| Clean-clone CI | 41.7 min wall, 215 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (22 of 23, sampling_error pending) | 30 min and 200 CPU-minutes (missed) | | | .ci/run of 34eadc4 |
+| Clean-clone CI | 41.7 min wall, 215 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (22 of 23, sampling_error pending); the same figures and 49.8 min, 256 CPU-minutes for 0630501, whose only change to what runs is a refactor with the same generated sources, on a slower machine state (conversions 508 to 565 s) | 30 min and 200 CPU-minutes (missed) | | | .ci/run of 34eadc4 and of 0630501 |
 | CPU time of the pair bench (A alone and the pair, in parallel) | 445 and 1072 s | | tt | | pair, CI |
 
 The layout of amp (layout/amp.py, `make layout`) puts the input pair and its flipped voltage

@@ -285,7 +285,10 @@ and 118 CPU-minutes for d64b2d5, and is over both of its aims. The nine DC bench
 transistor conversion (440 to 486 s each) and 620 s of characterisation, model_offset's 30 samples
 2431 s of characterisation, and the pair 445 and 1072 s. The pair's row is the last of the locked
 limits, so its runs began about 22 minutes in, and the stepped run alone then took 18 minutes. On a
-machine of two cores the same work would take about 110 minutes, close to CI's limit of 120. Nothing
+machine of two cores the same work would take about 110 minutes, close to CI's limit of 120. A second
+clean-clone run, of 0630501 with the same generated sources, gave the same figures in 49.8 minutes
+and 256 CPU-minutes, each conversion 508 to 565 s, so the same work varies by a fifth from run to
+run on this machine, and two cores could then take past 120 minutes. Nothing
 was taken out of CI to make room: every run in it belongs to a row, and each gate a bit is needed
 (above).
 
