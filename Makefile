@@ -91,11 +91,16 @@ $(BUILD)/benches/word.inc: benches/phase_pwl.py
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py word > $@
 
-# ota_settle: a conversion into PHC, and the same with PHB and PHC held six clocks each
+# ota_settle: three first cycles back to back, VR = +Vref, +Vref and -Vref, and the same with PHB and
+# PHC held three clocks each
+SETTLE_CYCLE = ph1 ph2 ph3 ph4 ph5$(1) ph6$(1) ph7 ph8 ph9 pha phb$(2) phc$(2)
+
 $(BUILD)/benches/settle.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
-	python3 benches/phase_pwl.py pwl --prefix conv_ idle:16 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb phc:2 > $@
-	python3 benches/phase_pwl.py pwl --prefix held_ idle:16 ph1 ph2 ph3 ph4 ph5p ph6p ph7 ph8 ph9 pha phb:6 phc:6 >> $@
+	python3 benches/phase_pwl.py pwl --prefix conv_ idle:16 $(call SETTLE_CYCLE,p) $(call SETTLE_CYCLE,p) \
+		$(call SETTLE_CYCLE,n) > $@
+	python3 benches/phase_pwl.py pwl --prefix held_ idle:16 $(call SETTLE_CYCLE,p,:3) $(call SETTLE_CYCLE,p,:3) \
+		$(call SETTLE_CYCLE,n,:3) >> $@
 	python3 benches/phase_pwl.py select held held_ conv_ >> $@
 
 $(BUILD)/benches/offset.inc: benches/phase_pwl.py Makefile
