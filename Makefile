@@ -91,13 +91,13 @@ $(BUILD)/benches/word.inc: benches/phase_pwl.py
 	mkdir -p $(dir $@)
 	python3 benches/phase_pwl.py word > $@
 
-# ota_settle: three first cycles back to back, VR = +Vref, +Vref and -Vref, and the same with PHB and
-# PHC held three clocks each
+# ota_settle: three first cycles back to back, VR = +Vref, +Vref and -Vref, with P's moves at the
+# parameter p_move, and the same with PHB and PHC held three clocks each
 SETTLE_CYCLE = ph1 ph2 ph3 ph4 ph5$(1) ph6$(1) ph7 ph8 ph9 pha phb$(2) phc$(2)
 
 $(BUILD)/benches/settle.inc: benches/phase_pwl.py Makefile
 	mkdir -p $(dir $@)
-	python3 benches/phase_pwl.py pwl --prefix conv_ idle:16 $(call SETTLE_CYCLE,p) $(call SETTLE_CYCLE,p) \
+	python3 benches/phase_pwl.py pwl --prefix conv_ --p-move p_move idle:16 $(call SETTLE_CYCLE,p) $(call SETTLE_CYCLE,p) \
 		$(call SETTLE_CYCLE,n) > $@
 	python3 benches/phase_pwl.py pwl --prefix held_ idle:16 $(call SETTLE_CYCLE,p,:3) $(call SETTLE_CYCLE,p,:3) \
 		$(call SETTLE_CYCLE,n,:3) >> $@
@@ -193,6 +193,15 @@ record-taps-ends: cosim model benches
 		--at tap2_delay=1.2n --out $(BUILD)/record/taps_late
 	signoff sim signoff/hemcyc.toml adc_dc --corner ff_hot --at vid=0.32 --at tap1_delay=0.3n \
 		--at tap2_delay=0.6n --out $(BUILD)/record/taps_early
+
+# settling with tap1, tap2 and P at the late and at the early end of the timing requirement, at ss_cold
+.PHONY: record-settle-ends
+
+record-settle-ends: benches layout
+	signoff sim signoff/hemcyc.toml ota_settle --corner ss_cold --at tap1_delay=0.6n --at tap2_delay=1.2n \
+		--at p_move=3.0n --out $(BUILD)/record/settle_late
+	signoff sim signoff/hemcyc.toml ota_settle --corner ss_cold --at tap1_delay=0.3n --at tap2_delay=0.6n \
+		--at p_move=0.8n --out $(BUILD)/record/settle_early
 
 # operating point and crossing corners, outside CI
 .PHONY: record-op record-crossings

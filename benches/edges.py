@@ -4,7 +4,8 @@ edges.txt is ngspice wrdata with one scale column and a header of vector names. 
 read against half the supply (SIGNOFF_VDD).
 
 Each bit's logic is P & (W | ~edge), the edge being clk for a summing plate and tap1 for a free
-plate and rf, with every input taken at its port crossing. A gate crossing follows the logic when
+plate and rf, with every input taken at its port crossing. The island switch i24 is a summing plate
+whose W and P are decoded from the lines of b2o, b4z and a4c. A gate crossing follows the logic when
 it is the gate's first crossing the logic's new way after the bit's latest logic change, and comes
 at most ALLOWANCE after that change or LEAD before it (a gate may switch before its input's middle).
 Every other crossing is a glitch. A switch opens when the last of its gates has crossed going off,
@@ -75,8 +76,8 @@ def crossings(times, values, level):
 
 class Switch(NamedTuple):
     name: str
-    w_line: str
-    p_line: str
+    w_lines: tuple  # (line, whether the logic needs it low)
+    p_lines: tuple
     edge: str
     gates: list  # (gate, on when high)
     summing: bool
@@ -87,26 +88,30 @@ def switches():
     for bit, name in enumerate(phase_pwl.NAMES):
         free = name in phase_pwl.FREE
         gates = [(f"gn_{name}", True)] + ([(f"gp_{name}", False)] if free or name == "xr" else [])
-        result.append(Switch(name, f"wn{bit}", f"pn{bit}", "tap1" if free else "clk", gates, not free))
-    result.append(Switch("rf", "rfwn", "rfpn", "tap1", [("rs", True), ("rsb", False)], False))
+        result.append(Switch(name, ((f"wn{bit}", True),), ((f"pn{bit}", True),), "tap1" if free else "clk", gates, not free))
+    result.append(Switch("rf", (("rfwn", True),), (("rfpn", True),), "tap1", [("rs", True), ("rsb", False)], False))
+    island = [(phase_pwl.NAMES.index(name), True) for name in phase_pwl.ISLAND_JOINED]
+    island.append((phase_pwl.NAMES.index(phase_pwl.ISLAND_APART), False))
+    result.append(Switch("i24", tuple((f"wn{bit}", low) for bit, low in island), tuple((f"pn{bit}", low) for bit, low in island),
+                         "clk", [("gn_i24", True)], True))
     return result
 
 
 def logic_changes(times, columns, switch, level):
-    """The bit's logic at the start and its changes, (time, on), from the crossings of its inputs."""
-    w_line, p_line, edge = switch.w_line, switch.p_line, switch.edge
-    state = {"w": columns[w_line][0] < level, "p": columns[p_line][0] < level, "e": columns[edge][0] >= level}
-    events = [(time, "w", not rising) for time, rising in crossings(times, columns[w_line], level)]
-    events += [(time, "p", not rising) for time, rising in crossings(times, columns[p_line], level)]
-    events += [(time, "e", rising) for time, rising in crossings(times, columns[edge], level)]
+    """The switch's logic at the start and its changes, (time, on), from the crossings of its inputs."""
+    lines = [line for line, _ in switch.w_lines + switch.p_lines] + [switch.edge]
+    state = {line: columns[line][0] >= level for line in lines}
+    events = [(time, line, rising) for line in lines for time, rising in crossings(times, columns[line], level)]
 
     def logic():
-        return state["p"] and (state["w"] or not state["e"])
+        w = all(state[line] != low for line, low in switch.w_lines)
+        p = all(state[line] != low for line, low in switch.p_lines)
+        return p and (w or not state[switch.edge])
 
     start = on = logic()
     changes = []
-    for time, key, value in sorted(events):
-        state[key] = value
+    for time, line, high in sorted(events):
+        state[line] = high
         if logic() != on:
             on = logic()
             changes.append((time, on))
@@ -143,7 +148,7 @@ def word_at(times, columns, time, level):
 def analyse(times, columns, supply):
     """Least summing-to-free and opening-to-closing times, their descriptions and the glitches."""
     level = supply / 2
-    needed = ["clk", "tap1"] + [name for switch in switches() for name in (switch.w_line, switch.p_line)]
+    needed = ["clk", "tap1"] + [line for switch in switches() for line, _ in switch.w_lines + switch.p_lines]
     needed += [gate for switch in switches() for gate, _ in switch.gates]
     missing = [name for name in needed if name not in columns]
     if missing:

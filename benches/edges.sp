@@ -50,7 +50,7 @@ set gates = ( v(rs) v(rsb) v(xsw.gn_xr) v(xsw.gn_sr) v(xsw.gn_a1x) v(xsw.gn_a1c)
 + v(xsw.gn_b1p) v(xsw.gn_b1n) v(xsw.gn_b1z) v(xsw.gn_a2s) v(xsw.gn_a2c) v(xsw.gn_b2i) v(xsw.gn_b2o)
 + v(xsw.gn_b2p) v(xsw.gn_b2n) v(xsw.gn_b2z) v(xsw.gn_a3x) v(xsw.gn_a3c) v(xsw.gn_b3o) v(xsw.gn_b3z)
 + v(xsw.gn_a4s) v(xsw.gn_a4c) v(xsw.gn_b4o) v(xsw.gn_b4z) v(xsw.gn_r1x) v(xsw.gn_r1c) v(xsw.gn_q1o)
-+ v(xsw.gn_q1z) v(xsw.gn_r2s) v(xsw.gn_r2c) v(xsw.gn_q2o) v(xsw.gn_q2z) v(xsw.gp_xr) v(xsw.gp_b1i)
++ v(xsw.gn_q1z) v(xsw.gn_r2s) v(xsw.gn_r2c) v(xsw.gn_q2o) v(xsw.gn_q2z) v(xsw.gn_i24) v(xsw.gp_xr) v(xsw.gp_b1i)
 + v(xsw.gp_b1o) v(xsw.gp_b1p) v(xsw.gp_b1n) v(xsw.gp_b1z) v(xsw.gp_b2i) v(xsw.gp_b2o) v(xsw.gp_b2p)
 + v(xsw.gp_b2n) v(xsw.gp_b2z) v(xsw.gp_b3o) v(xsw.gp_b3z) v(xsw.gp_b4o) v(xsw.gp_b4z) v(xsw.gp_q1o)
 + v(xsw.gp_q1z) v(xsw.gp_q2o) v(xsw.gp_q2z) )

@@ -81,8 +81,8 @@ set cmlevel = "$&cmlevel"
 rusage time
 
 set networks = ( ph2 ph3 ph5 ph6 ph8 ph9 phb phc pha )
-set wlo = ( 3110 4648 262 33544 34058 5160 38 4648 3 )
-set whi = ( 26282 26282 165 80 1280 23040 26121 26266 43520 )
+set wlo = ( 3110 4648 262 33544 34058 5160 4134 4648 3 )
+set whi = ( 26282 26282 165 80 1280 23040 26249 26266 43520 )
 foreach index 1 2 3 4 5 6 7 8 9
   set network = $networks[$index]
   alterparam wlo = $wlo[$index]

@@ -4,7 +4,8 @@ hemcyc ota_settle: residue settling 25 ns into PHC against a run with PHB and PH
 * PHB step), and +0.105 V and -0.105 V, just past the thresholds, with VR = +Vref and -Vref, where
 * PHC's output lies furthest from C2's held residue. In the conversion a cycle takes 12 clocks from
 * PH1 at 775 ns, so PHC begins at 1325, 1925 and 2525 ns. In the held run PHB and PHC last three
-* clocks each and a cycle 16 clocks, so its PHC ends at 1575, 2375 and 3175 ns.
+* clocks each and a cycle 16 clocks, so its PHC ends at 1575, 2375 and 3175 ns. The conversion's P
+* lines move p_move after each edge, which a run may set to an end of the timing requirement.
 .param vcmi=0.45 held=0
 .param vid0=0.4 vid1=0.105 vid2=-0.105
 .csparam vid0={vid0} vid1={vid1} vid2={vid2}

@@ -101,6 +101,13 @@ xr1c_m r1_sum_m vcmi gn_r1c vssa sw_summing
 xr2s_m s_m r2_sum_m gn_r2s vssa sw_summing
 xr2c_m r2_sum_m vcmi gn_r2c vssa sw_summing
 
+* island switches
+* C2's and C4's summing plates are joined in PHB, with C2's free plate on the output and C4's on
+* vcm, so the charge that PHC returns from C4 to C2 is drawn from the output while PHB settles and
+* not at PHC's closing, where the OTA would have 23 ns to recover from it.
+xi24_p c2_sum_p c4_sum_p gn_i24 vssa sw_summing
+xi24_m c2_sum_m c4_sum_m gn_i24 vssa sw_summing
+
 * free-plate switches, p side
 * the output switches of C1 and C2 turn their smaller drain side to the free plate, which
 * loads the pixel line when it samples. The other output switches turn it to the output.
@@ -168,6 +175,16 @@ xg_r1x gn_r1x clk wn24 pn24 vddd vssd sg13g2_a21oi_1
 xg_r1c gn_r1c clk wn25 pn25 vddd vssd sg13g2_a21oi_1
 xg_r2s gn_r2s clk wn28 pn28 vddd vssd sg13g2_a21oi_1
 xg_r2c gn_r2c clk wn29 pn29 vddd vssd sg13g2_a21oi_1
+
+* island driver
+* i24 is no bit of the word. It is closed where b2o and b4z are closed and a4c is open, which the
+* phase table gives in PHB and PHC alone, decoded once from W and once from P, and it opens at clk's
+* rise as a summing plate.
+xd_w_plates w_plates wn12 wn23 vddd vssd sg13g2_nor2_1
+xd_wn_island wn_island w_plates wn21 vddd vssd sg13g2_nand2_1
+xd_p_plates p_plates pn12 pn23 vddd vssd sg13g2_nor2_1
+xd_pn_island pn_island p_plates pn21 vddd vssd sg13g2_nand2_1
+xg_i24 gn_i24 clk wn_island pn_island vddd vssd sg13g2_a21oi_1 $ two 3u gates
 
 * free-plate drivers
 * A switch is closed while P and (W or not tap1). The gate drives the nmos gates of both sides and
@@ -265,6 +282,7 @@ cw_gn_q1z gn_q1z vssd 8f
 cw_gp_q1z gp_q1z vssd 8f
 cw_gn_r2s gn_r2s vssd 8f
 cw_gn_r2c gn_r2c vssd 8f
+cw_gn_i24 gn_i24 vssd 8f
 cw_gn_q2o gn_q2o vssd 8f
 cw_gp_q2o gp_q2o vssd 8f
 cw_gn_q2z gn_q2z vssd 8f

@@ -48,11 +48,11 @@ set_output_delay -clock tap1 -clock_fall -min -0.4 -add_delay $next_word
 
 # present word P
 # A move of P closes a summing plate about 0.2 ns later at ss_cold, while a free plate that
-# tap1 opens takes about 0.57 ns, so P must hold until 0.5 ns after tap1's rise. Once clk falls
-# a summing plate's driver follows P alone, so P must be settled 1 ns before clk's fall or a
-# switch that the edge opened closes again.
+# tap1 opens takes about 0.57 ns, so P must hold until 0.5 ns after tap1's rise. Every closing
+# waits for P, and the residue must settle 25 ns after clk's rise, so P must be settled 2 ns
+# after tap2's rise, a period less 2 ns before the next one.
 set present_word [get_ports {p_n[*] rfp_n}]
-set_output_delay -clock clk -clock_fall -max 1.0 $present_word
+set_output_delay -clock tap2 -max [expr {$period - 2.0}] $present_word
 set_output_delay -clock tap1 -min -0.5 -add_delay $present_word
 
 # comparator enable

@@ -111,8 +111,8 @@ rusage time
 
 * hold networks: static word, clock low, no strobe
 set networks = ( ph2 ph3 ph5 ph6 ph8 ph9 phb phc )
-set wlo = ( 3110 4648 262 33544 34058 5160 38 4648 )
-set whi = ( 26282 26282 165 80 1280 23040 26121 26266 )
+set wlo = ( 3110 4648 262 33544 34058 5160 4134 4648 )
+set whi = ( 26282 26282 165 80 1280 23040 26249 26266 )
 alter @vrfwn[pwl] = [ 0 $&supply ]
 alter @vrfpn[pwl] = [ 0 $&supply ]
 alter @vcmp_en[pwl] = [ 0 0 ]

@@ -45,7 +45,7 @@ module ctrl_seq_tb;
     "sr a1c b1z a2c b2z r1x q1o",
     "a1c b1o a2c b2o r1c q1z r2s q2o",
     "xr sr r1c q1z r2c q2z",
-    "sr a1x b1o a3x b3z r1c q1o r2c q2o",
+    "sr a1x b1o b2o a3x b3z b4z r1c q1o r2c q2o",
     "a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o"
   };
 

@@ -49,7 +49,7 @@ function automatic logic [31:0] table_word(phase_t phase, logic [31:0] vr1, logi
     PH8:     return SR | A1C | B1Z | A2C | B2Z | R1X | Q1O;
     PH9:     return A1C | B1O | A2C | B2O | R1C | Q1Z | R2S | Q2O;
     PHA:     return XR | SR | R1C | Q1Z | R2C | Q2Z;
-    PHB:     return SR | A1X | B1O | A3X | B3Z | R1C | Q1O | R2C | Q2O;
+    PHB:     return SR | A1X | B1O | B2O | A3X | B3Z | B4Z | R1C | Q1O | R2C | Q2O;
     PHC:     return A1C | B1O | A2S | B2O | A3C | B3Z | A4S | B4Z | R1C | Q1O | R2C | Q2O;
     default: return XR | SR | A1C | B1Z | A2C | B2Z | A3C | B3Z | A4C | B4Z | R1C | Q1Z | R2C | Q2Z;
   endcase

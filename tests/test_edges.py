@@ -54,10 +54,12 @@ def write_run(path, sequence=None, tap1=0.3 * NS, w_move=-24.3 * NS, p_move=0.8 
     bits = [(name, f"wn{bit}", f"pn{bit}", [phase_pwl.word(phase) >> bit & 1 for phase, _, _ in clocks])
             for bit, name in enumerate(phase_pwl.NAMES)]
     bits.append(("rf", "rfwn", "rfpn", [refresh for _, _, refresh in clocks]))
+    bits.append(("i24", None, None, [int(phase_pwl.island_closed(phase)) for phase, _, _ in clocks]))
     for name, w_line, p_line, closed in bits:
         changes = [edge for edge in range(1, len(clocks)) if closed[edge] != closed[edge - 1]]
-        signals[w_line] = pwl(SUPPLY * (1 - closed[0]), [(edge_time[edge] + w_move, SUPPLY * (1 - closed[edge])) for edge in changes], INPUT_RAMP)
-        signals[p_line] = pwl(SUPPLY * (1 - closed[0]), [(edge_time[edge] + p_move, SUPPLY * (1 - closed[edge])) for edge in changes], INPUT_RAMP)
+        if w_line:
+            signals[w_line] = pwl(SUPPLY * (1 - closed[0]), [(edge_time[edge] + w_move, SUPPLY * (1 - closed[edge])) for edge in changes], INPUT_RAMP)
+            signals[p_line] = pwl(SUPPLY * (1 - closed[0]), [(edge_time[edge] + p_move, SUPPLY * (1 - closed[edge])) for edge in changes], INPUT_RAMP)
         if name == "rf":
             gates = [("rs", True), ("rsb", False)]
         else:
@@ -125,8 +127,8 @@ def test_known_delays_at_the_early_end(tmp_path):
 
 
 def test_known_delays_at_the_late_end(tmp_path):
-    result, _ = measured(tmp_path, tap1=0.6 * NS, w_move=-1 * NS, p_move=24 * NS)
-    assert result["order_ns"] == pytest.approx([0.6 + 0.4 - 0.2, 24 + 0.15 - 0.6 - 0.4], abs=2e-4)
+    result, _ = measured(tmp_path, tap1=0.6 * NS, w_move=-1 * NS, p_move=3 * NS)
+    assert result["order_ns"] == pytest.approx([0.6 + 0.4 - 0.2, 3 + 0.15 - 0.6 - 0.4], abs=2e-4)
     assert result["glitches"] == [0]
 
 
@@ -269,8 +271,8 @@ def test_generated_lines_sit_at_the_requirement_ends(late):
                 # early: 0.4 ns after tap1's fall, late: 1 ns before clk's rise
                 expected = edge - PERIOD / 2 + delay + 0.4 * NS if not late else edge - 1 * NS
             else:
-                # early: 0.5 ns after tap1's rise, late: 1 ns before clk's fall
-                expected = edge + delay + 0.5 * NS if not late else edge + PERIOD / 2 - 1 * NS
+                # early: 0.5 ns after tap1's rise, late: settled 2 ns after tap2's latest rise
+                expected = edge + delay + 0.5 * NS if not late else edge + (1.2 + 2) * NS - phase_pwl.EDGE
             assert middle == pytest.approx(expected, abs=1e-13), (node, middle)
 
 
@@ -295,3 +297,25 @@ def test_crossings_interpolate():
     times = [0.0, 1.0, 2.0, 3.0]
     assert edges.crossings(times, [0.0, 1.2, 1.2, 0.0], 0.6) == [(0.5, True), (2.5, False)]
     assert edges.crossings(times, [0.0, 0.3, 0.9, 0.0], 0.6) == [(1.5, True), (pytest.approx(2 + 1 / 3), False)]
+
+
+def test_island_opening_on_tap1_reads_negative(tmp_path):
+    """i24 opens as a summing plate, so a driver on tap1 puts it after the free plates."""
+    moved = {("gn_i24", edge): 0.6 * NS for edge in range(1, 60)}
+    result, output = measured(tmp_path, late_gate=moved)
+    assert result["order_ns"][0] == pytest.approx(-0.1, abs=2e-4)
+    assert "i24 opens" in output
+
+
+def test_island_glitch_counts(tmp_path):
+    """In PH3 b2o and b4z are closed, and only a4c keeps i24 open."""
+    blip = edge_start(edge_of("ph2", "ph3")) + 5 * NS
+    result, output = measured(tmp_path, extra=[("gn_i24", blip, SUPPLY), ("gn_i24", blip + 0.3 * NS, 0.0)])
+    assert result["glitches"] == [2]
+    assert "gn_i24 goes on" in output
+
+
+def test_island_gate_is_required(tmp_path):
+    write_run(tmp_path / "edges.txt", drop=("gn_i24",))
+    done = run(tmp_path)
+    assert done.returncode != 0 and "gn_i24" in done.stderr

@@ -64,7 +64,7 @@ def test_bench_includes_have_make_rules():
         for include in re.findall(r"^\.include \$ROOT/build/benches/(\S+)", deck.read_text(), re.M):
             assert f"$(BUILD)/benches/{include}:" in makefile, (deck.name, include)
     rule = re.search(r"^\$\(BUILD\)/benches/settle.inc:.*\n((?:\t.*\n)+)", makefile, re.M).group(1)
-    runs = re.findall(r"phase_pwl.py pwl (?:--prefix \S+ )?(\S+)", rule)
+    runs = re.findall(r"phase_pwl.py pwl (?:--\S+ \S+ )*(\S+)", rule)
     assert runs and all(first == "idle:16" for first in runs)
 
 
@@ -136,3 +136,22 @@ def test_refresh_and_strobe_enable():
     edges = [round((time - phase_pwl.FIRST_EDGE - phase_pwl.LAG - phase_pwl.TAP2) / phase_pwl.PERIOD) + 1 for time, _ in enable]
     names = [clocks[edge][0] for edge in edges]
     assert names == ["ph3", "ph4", "phc", "phc"]
+
+
+def test_p_lines_at_a_parameter():
+    """With p_move, P lines and rfpn move at the parameter after the edge, its default the benches' own
+    delay, while W lines and cmp_en keep their fixed times."""
+    lines = phase_pwl.pwl_sources(["idle", "ph1", "ph2"], "conv_", "p_move")
+    assert lines[0] == f".param p_move={(phase_pwl.TAP2 + phase_pwl.LAG) * 1e9:.4g}n"
+    present = next(line for line in lines if line.startswith("vconv_pn0 "))
+    assert "{7.5e-08+p_move} {0*vdd} {7.52e-08+p_move} {1*vdd}" in present
+    assert all("p_move" not in line for line in lines[1:] if not line.startswith(("vconv_pn", "vconv_rfpn")))
+    plain = next(line for line in phase_pwl.pwl_sources(["idle", "ph1", "ph2"]) if line.startswith("vpn0 "))
+    assert f"{75e-9 + phase_pwl.TAP2 + phase_pwl.LAG:.5g} {{0*vdd}}" in plain
+
+
+def test_island_only_in_the_return_phases():
+    """i24 joins C2's and C4's summing plates in PHB and PHC, and in no phase where one of them holds
+    alone or sits on vcmi while the other is on S."""
+    variants = [phase + vr for phase in phase_pwl.PHASES for vr in (("p", "n", "z") if phase in ("ph5", "ph6") else ("",))]
+    assert [phase for phase in variants if phase_pwl.island_closed(phase)] == ["phb", "phc"]

@@ -15,6 +15,8 @@ the input, the output, a reference or vcm).
 | CR1 | X or vcmi | out or vcm |
 | CR2 | S or vcmi | out or vcm |
 
+An island switch i24 on each side joins the summing plates of C2 and C4 (PHB and PHC).
+
 ## Control word
 
 The controller drives 32 switch bits, the CMFB refresh bit rf and the comparator enable. A bit at 1
@@ -60,13 +62,18 @@ and vrefm on the m side (VR = +Vref), n the reverse (VR = -Vref), z puts vcm on 
 
 cmp_en is high in PH3 and PHC. The comparator strobes while cmp_en is high and tap2 is low.
 
+i24 is not a bit of the word. swnet closes it where b2o and b4z are closed and a4c is open, which
+the table below gives in PHB and PHC alone, decoding that once from the W lines and once from the P
+lines of the three bits, and it moves as a summing-plate switch (Timing).
+
 ## Phases
 
 A conversion runs PH1 to PH3 once and PH4 to PHC nine times. Every phase lasts one clock. The bits
 that are closed in each phase are listed below, and every other bit is open. A capacitor with both
-plates open holds its charge, and every capacitor holds that way: a summing plate that went back to
-vcmi while its free plate floats would take the charge that the free-plate switch injected when it
-opened. VR stands for p, n or z from the decision registered at the start of PH4.
+plates open holds its charge, and every capacitor holds that way, except C2 and C4 in PHB (below): a
+summing plate that went back to vcmi while its free plate floats would take the charge that the
+free-plate switch injected when it opened. VR stands for p, n or z from the decision registered at
+the start of PH4.
 
 | Phase | Closed | Action |
 |---|---|---|
@@ -81,12 +88,19 @@ opened. VR stands for p, n or z from the decision registered at the start of PH4
 | PH8 | sr a1c b1z a2c b2z r1x q1o | CR1 in feedback, Cc stores |
 | PH9 | a1c b1o a2c b2o r1c q1z r2s q2o | CR2 in feedback through Cc, C1 and C2 sample |
 | PHA | xr sr r1c q1z r2c q2z | reset, C1 C2 C3 C4 hold |
-| PHB | sr a1x b1o a3x b3z r1c q1o r2c q2o | C3's charge returns to C1, Cc stores, CR1 CR2 sample |
-| PHC | a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o | C4's charge returns to C2 through Cc, C1 CR1 CR2 sample, decision |
+| PHB | sr a1x b1o b2o a3x b3z b4z r1c q1o r2c q2o | C3's charge returns to C1, Cc stores, CR1 CR2 sample, i24 moves C4's charge to C2 |
+| PHC | a1c b1o a2s b2o a3c b3z a4s b4z r1c q1o r2c q2o | C4's charge returns to C2 through Cc (i24 closed), C1 CR1 CR2 sample, decision |
 
 CR1 and CR2 sample the output from PH2 and PHB on, one phase before the decision phases PH3 and PHC,
 so those phases start near their final value. CR1 and CR2 are empty when they start, because PH1 and
 PHA reset them, and their summing plates stay on vcmi, so the early sample does not enter the residue.
+
+PHC returns C4's charge to C2, and C2's free plate must draw that charge, C (Vres - VR), from the
+output. In PHB the summing plates of C2 and C4 are therefore joined through i24 and touch nothing
+else, while C2's free plate sits on the output and C4's on vcm, so the charge moves while PHB settles
+its own step. PHC then joins S to plates that already sit near its level. The two summing plates
+have held their sum of charge since PH6 and PH9, so the PHC residue and Cc's correction are the same
+as without i24.
 
 In a calibration conversion, b1z and b2z take the place of b1i and b2i in PH1 and PH2, so both
 sampling capacitors see vcm (input shorted). Its PH1 word is then the same as the idle word.
@@ -115,7 +129,7 @@ ordered instants after each rising edge, each made at the switch itself:
 
 | Instant | Switches that move | Gate |
 |---|---|---|
-| clk's rise | summing-plate switches that open (xr, sr, a*, r*) | W is 0 and the edge rises |
+| clk's rise | summing-plate switches that open (xr, sr, a*, r*, i24) | W is 0 and the edge rises |
 | tap1's rise | free-plate switches that open (b*, q*) and rf | W is 0 and the edge rises |
 | P's move after tap2's rise | every switch that closes, and cmp_en | P takes W, which is 1 |
 
@@ -125,13 +139,16 @@ before the new switch closes. When clk and tap1 fall, every gate follows P, whic
 and W moves only after tap1's fall, so nothing moves in the second half of a clock. The controller's
 own clock trees set none of these instants. It must only deliver its lines within the column's timing
 requirement (datasheet, Timing), which the routed controller meets with slack at the kit's slow and
-fast corners.
+fast corners. Every closing waits for P, so P's latest move in that requirement is set by the
+settling of PHC.
 
 The gate is an a21oi on the complemented lines, with the edge on the input next to its output. Its
 output drives the nmos gates of both sides, and an inverter after it drives the pmos gates of a
 transmission gate (inv_4 for the 24 um of the output switches, inv_2 for 12 um elsewhere), so a
 summing-plate bit needs no inverter. The output short shares xr's driver, since no free plate meets
-the outputs in a reset phase. The CMFB's refresh switches take rs and rsb as complements, so rsb
+the outputs in a reset phase. i24's a21oi takes its W and P from a nor2 and a nand2 each, on the
+lines of b2o, b4z and a4c. No word change of the table moves those three bits so that the decode
+passes through a closed island on the way, so the gate needs no other guard. The CMFB's refresh switches take rs and rsb as complements, so rsb
 leads from a non-inverting a21o and rs follows through an inverter: with rs leading, the closing edge
 joined vcmfb to vbcm while the refresh capacitors still held their new charge. The gates take clk
 and tap1 straight from the column's lines, about 60 fF on clk and 160 fF on tap1 a column.
