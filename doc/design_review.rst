@@ -175,9 +175,9 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - CR1 and CR2 sample the output already in PH2 and PHB, so they see no switch move at the start
        of PH3 and PHC.
      - ``ota_settle`` (settling row, ss_cold)
-     - met on the extracted amp: 0.116 mV at ss_cold against 0.2 mV (ota_settle, CI of ce60af3).
-       On the schematic the precharge alone gave 0.561 mV and R23's lever 0.159 mV (ota_settle,
-       signoff sim).
+     - met on the extracted amp: 0.102 mV at ss_cold against 0.2 mV, worst of three first cycles
+       read 24.9 ns after PHC's edge (ota_settle, signoff sim on the tree of acaf2f5). The earlier
+       figures of this row were read 74.9 ns into PHC (design notes, Residue settling).
    * - R13
      - serious
      - One conversion took 951 to 971 s of one thread in the last CI, because 770 of about 940 MOS
@@ -212,8 +212,8 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
        about 0.75, and a reference taken from PHC held longer holds the same error.
      - ota_settle takes its reference from a run with PHB and PHC each held six clocks.
      - ``ota_settle`` (err_mv and phb_err_mv)
-     - done: PHB's part is 0.042 mV at ss_cold on the extracted amp (ota_settle, CI of ce60af3),
-       against 0.30 mV with the precharge alone on the schematic
+     - done: PHB's part is 0.18 to 0.19 mV at its end at ss_cold on the extracted amp (ota_settle,
+       signoff sim on the tree of acaf2f5), inside the settling figure of R12
    * - R17
      - serious
      - Drivers that move only with their bit would never drop the CMFB refresh while xr stays closed
@@ -232,10 +232,11 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - The comparator's evaluation 25 ns into PHC draws charge from the outputs, estimated at 13 mV
        of differential dip and 0.37 mV left at 50 ns at ss_cold.
      - Measured first. The latch inputs are isolated or the strobe moved only if it matters.
-     - ``ota_settle`` (kick_mv: residue 49 ns into PHC with and without the strobe)
-     - refuted on the schematic: the strobe moves the residue 49 ns into PHC by 0.004 mV at
-       ss_cold (ota_settle), so nothing was changed. ota_settle prints kick_mv in every CI, but
-       no figure with the extracted amp has been recorded.
+     - ``ota_settle`` (late_err_mv: residue 49 ns into PHC, after the strobe, against the held run)
+     - refuted: the strobe moved the residue 49 ns into PHC by 0.004 mV at ss_cold on the
+       schematic (ota_settle with a run without the strobe, since dropped), so nothing was changed.
+       With the extracted amp the residue 49 ns in, strobe included, is within 0.079 mV of the held
+       value at ss_cold (ota_settle, signoff sim on the tree of acaf2f5).
    * - R19
      - moderate
      - The latch thresholds follow the input common mode, estimated at 80 mV instead of 100 mV at
@@ -475,3 +476,10 @@ revised wiring and 7 um capacitors, whose margin and settling are in the design 
      - ``adc_dc`` and ``ota_settle`` with the split returns
      - done: codes and the common mode as in the Characteristics of the datasheet (clean-clone CI
        of 34eadc4)
+   * - R44
+     - serious
+     - After a decision just past a threshold, PHC drew C4's returned charge from the output: 1.52 mV
+       left 25 ns in at ss_cold.
+     - i24 joins C2's and C4's summing plates in PHB.
+     - ``ota_settle``; ``edges`` judges i24
+     - done: 0.115 mV worst over P's range

@@ -34,10 +34,10 @@ DPI = 100
 # model_bench's ramp runs 10 LSB past each end over the whole record
 RAMP_AMPLITUDE = 0.4 + 10 * LSB
 
-# the conversion's PHC in ota_settle, and the instant that its err_mv is measured at
-PHC_START = 1375e-9
+# the conversion's three PHC phases in ota_settle, and the time into PHC that err_mv is measured at
+PHC_STARTS = (1325e-9, 1925e-9, 2525e-9)
 PHC_LENGTH = 50e-9
-STROBE = 1399.9e-9
+READING = 24.9e-9
 
 
 class PlotError(Exception):
@@ -143,55 +143,61 @@ def spec_limit(name):
     return rows[0]["max"]
 
 
+def cycle_figures(log, name):
+    """A figure that ota_settle prints once for each cycle, in the cycles' order."""
+    values = [float(match[2]) for match in map(characterise.FIGURE.match, log.splitlines()) if match and match[1] == name]
+    if len(values) != len(PHC_STARTS):
+        raise PlotError(f"ota_settle run.log holds {len(values)} values of {name}, not {len(PHC_STARTS)}")
+    return values
+
+
 def settling(folder, output):
     rows = common_mode.read_columns(run_file(folder, "cm.txt"))
-    try:
-        printed = characterise.read_figures(run_file(folder, "run.log").read_text(), ["residue_mv", "err_mv"])
-    except characterise.CharacteriseError as error:
-        raise PlotError(f"ota_settle run.log: {error}") from None
-    final = printed["residue_mv"] / 1e3
+    log = run_file(folder, "run.log").read_text()
+    if characterise.failures(log):
+        raise PlotError(f"ota_settle run.log: {characterise.failures(log)[0]}")
+    inputs, finals, printed = (cycle_figures(log, name) for name in ("vid_v", "residue_mv", "err_mv"))
     limit = spec_limit("settling")
 
     clock = max(row[1] for row in rows) / 2
     edges = wrdata.rising(rows, 1, clock)
-    for instant in (PHC_START, PHC_START + PHC_LENGTH):
+    for instant in PHC_STARTS + (PHC_STARTS[-1] + PHC_LENGTH,):
         if not any(abs(edge - instant) < 1e-9 for edge in edges):
             raise PlotError(f"no clock edge at {instant * 1e9:.0f} ns: PHC has moved in the bench")
 
     times = numpy.array([row[0] for row in rows])
     output_difference = numpy.array([row[4] - row[5] for row in rows])
-    window = (times >= PHC_START - 5e-9) & (times <= PHC_START + PHC_LENGTH + 5e-9)
-    if numpy.count_nonzero(window) < 20:
-        raise PlotError("cm.txt holds too few samples around PHC")
-    into = (times[window] - PHC_START) * 1e9
-    differential = output_difference[window]
-    error = numpy.abs(differential - final)
-    at_strobe = abs(numpy.interp(STROBE, times, output_difference) - final)
-    at_end = abs(numpy.interp(PHC_START + PHC_LENGTH - 1e-9, times, output_difference) - final)
-
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=SIZE, sharex=True)
-    upper.plot(into, differential * 1e3, linewidth=1, label="conversion")
-    upper.axhline(final * 1e3, color="gray", linestyle="--", linewidth=0.8, label="final value (PHC held)")
-    upper.set_ylabel("outp - outm (mV)")
+    result = {}
+    for start, vid, final_mv, err_mv in zip(PHC_STARTS, inputs, finals, printed):
+        window = (times >= start - 2e-9) & (times <= start + PHC_LENGTH - 1e-9)
+        if numpy.count_nonzero(window) < 20:
+            raise PlotError("cm.txt holds too few samples around PHC")
+        into = (times[window] - start) * 1e9
+        final = final_mv / 1e3
+        error = numpy.abs(output_difference[window] - final)
+        at_reading = abs(numpy.interp(start + READING, times, output_difference) - final)
+        label = f"{vid:+.3f} V"
+        upper.plot(into, (output_difference[window] - final) * 1e3, linewidth=1, label=label)
+        lower.semilogy(into, numpy.maximum(error, 1e-7) * 1e3, linewidth=1,
+                       label=f"{label}: {at_reading * 1e3:.3f} mV at {READING * 1e9:.1f} ns")
+        cycle = len(result) // 3
+        result.update({f"final_mv_{cycle}": final_mv, f"err_reading_mv_{cycle}": at_reading * 1e3, f"printed_err_mv_{cycle}": err_mv})
+    upper.set_ylabel("output less final (mV)")
     upper.legend(loc="upper right", fontsize="small")
-
-    lower.semilogy(into, numpy.maximum(error, 1e-7) * 1e3, linewidth=1)
-    lower.axhline(limit, color="tab:red", linestyle=":", linewidth=0.8, label=f"limit {limit:g} mV at the strobe")
-    lower.plot([(STROBE - PHC_START) * 1e9], [at_strobe * 1e3], "o", color="tab:red", markersize=4,
-               label=f"{at_strobe * 1e3:.3f} mV at {(STROBE - PHC_START) * 1e9:.1f} ns")
+    lower.axhline(limit, color="tab:red", linestyle=":", linewidth=0.8, label=f"limit {limit:g} mV")
     lower.set_ylabel("error (mV)")
     lower.set_xlabel("time into PHC (ns)")
-    lower.set_ylim(1e-3, 30)
+    lower.set_ylim(1e-3, 100)
     lower.legend(loc="upper right", fontsize="small")
     for axes in (upper, lower):
-        axes.axvline((STROBE - PHC_START) * 1e9, color="gray", linewidth=0.5)
+        axes.axvline(READING * 1e9, color="gray", linewidth=0.5)
         axes.grid(True, alpha=0.3, which="both")
-    lower.set_xlim(into[0], into[-1])
+    lower.set_xlim(-2, PHC_LENGTH * 1e9 - 1)
 
     figure.tight_layout()
     save(figure, output, folder)
-    return {"final_mv": final * 1e3, "peak_mv": differential.max() * 1e3, "err_strobe_mv": at_strobe * 1e3,
-            "printed_err_mv": printed["err_mv"], "err_end_mv": at_end * 1e3}
+    return result
 
 
 def loop(folder, output):

@@ -51,7 +51,7 @@ signoff/pending with their reasons.
 | Latch kick on the output common mode after the strobe (cm_peak_mv, printed) | 13.3 to 21.5 mV | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
 | X common mode over the second halves of the hold phases (vcmi 0.45 V) | 0.417 to 0.457 V | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
 | Output common mode under mismatch, worst of each sample's hold phases (zero-input transient of the characterisation) | 2.1 to 104.4 mV over 30 samples, 11 above 20 mV, sigma 20.9 mV (printed) | none (open, see pending) | tt | extracted amp | model_offset, CI |
-| Residue settling 25 ns into PHC, against PHB and PHC held six clocks | 0.119 mV | 0.2 mV | ss_cold | extracted amp | ota_settle, CI |
+| Residue settling 24.9 ns after PHC's edge, against PHB and PHC held three clocks, worst of first cycles at +0.4 V and +-0.105 V | 0.102 mV (0.068 and 0.115 mV with tap1, tap2 and P at the late and early ends of the timing requirement) | 0.2 mV | ss_cold | extracted amp | ota_settle, signoff sim on the tree of acaf2f5, and make record-settle-ends on it |
 | Phase margin, PH3 and PH9, differential and common mode | 68.2 deg least (PH9) | 55 deg | ff_hot | extracted amp | ota_pm, CI |
 | Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 61.0 deg least (PH8) | 55 deg, project row | ss_cold | extracted amp | ota_pm, CI |
 | Bias start-up, current 2 us after a supply ramp against 10 us after | 100 % | 90 to 110 % | tt, ss_cold, ff_hot | extracted amp | ota_pm, CI |

@@ -71,12 +71,14 @@ needs the following of its lines:
 | tap1 after clk, rising and falling | 0.3 to 0.6 ns |
 | tap2 after tap1, rising and falling | 0.3 to 0.6 ns |
 | W (wn0 to wn31, rfwn) | settled at least 1 ns before clk's rise, unchanged until 0.4 ns after tap1's fall |
-| P (pn0 to pn31, rfpn) | unchanged until 0.5 ns after tap1's rise, settled at least 1 ns before clk's fall |
+| P (pn0 to pn31, rfpn) | unchanged until 0.5 ns after tap1's rise, settled at most 2 ns after tap2's rise |
 | cmp_en | settled between tap2's rise and its fall |
 
 The lower bounds on tap1 and tap2 keep each opening ahead of the next move, and the upper bounds keep
 the settling time of each phase. W's and P's earliest moves keep every gate still while its bit's W
-and P agree and let a free plate open before a closing at ss_cold. The taps block meets its rows with
+and P agree and let a free plate open before a closing at ss_cold. Every switch closes when P moves,
+so P's latest move keeps the time that PHC has to settle before the strobe: with tap1, tap2 and P at
+the late end of this table the settling row still holds (Characteristics). The taps block meets its rows with
 a pair of columns on its lines, and the routed controller meets the requirement with slack at the
 kit's slow and fast corners (Characteristics, edge_order, edge_glitches, tap1_delay, tap2_gap and
 logic_slack). Each column puts about 60 fF of gate input on clk and 160 fF on tap1.
@@ -133,7 +135,7 @@ signoff/amp.toml for amp's own rows) on the commit named.
 | dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 0 LSB (codes 102, 511, 921) | tt | extracted amp | clean-clone CI of 34eadc4 |
 | dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of 34eadc4 |
 | supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | clean-clone CI of 34eadc4 |
-| settling: residue error 25 ns into PHC, largest residue step | at most 0.2 mV | 0.119 mV | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
+| settling: residue error 24.9 ns after PHC's edge against PHB and PHC held, worst of first cycles at +0.4 V and +-0.105 V | at most 0.2 mV | 0.102 mV; 0.068 mV with tap1, tap2 and P at the late end of the timing requirement, 0.115 mV at the early end | ss_cold | extracted amp | signoff sim on the tree of acaf2f5; make record-settle-ends on the same tree |
 | phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | clean-clone CI of 34eadc4 |
 | bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of 34eadc4 |
 | ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | clean-clone CI of 34eadc4 |
@@ -154,6 +156,7 @@ signoff/amp.toml for amp's own rows) on the commit named.
 | open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff/amp.toml in the clean-clone CI of 34eadc4 |
 | amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff/amp.toml in the clean-clone CI of 34eadc4 |
 | sampling_error (project): charge on C2 against the input when its summing plate opens, worst previous residue | at most 0.5 LSB | 1.33 LSB (0.97 at tt, 0.82 at ff_hot), missed | ss_cold | schematic | clean-clone CI of 34eadc4 |
+| settling_threshold (project): the settling row's cycles at +0.105 V and -0.105 V alone | at most 0.2 mV | 0.102 mV | ss_cold | extracted amp | signoff sim on the tree of acaf2f5 |
 | cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 15.1 mV (5.8 at tt, 4.6 at ff_hot) | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
 | phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
 | cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.9 mV (2.1 to 104.4 mV, 11 samples above 20 mV) | tt | extracted amp | clean-clone CI of 34eadc4 |
@@ -179,9 +182,10 @@ the estimate from .noise of the hold networks and kT/C of the sampling events.
 
 ![PHC settling](phc_settling.png)
 
-Differential output through PHC at ss_cold with the largest residue step, extracted amp, against
-its final value with PHB and PHC held six clocks. The error is 0.113 mV at the strobe, 25 ns into
-the phase, against 0.2 mV.
+Differential output through PHC at ss_cold for the three first cycles of ota_settle (+0.4 V, and
++0.105 V and -0.105 V just past the thresholds), extracted amp, each against its final value with
+PHB and PHC held three clocks. The error is 0.087 to 0.101 mV 24.9 ns into the phase, just before
+the strobe, against 0.2 mV. The strobe's own kick is gone by the end of the phase.
 
 ![loop gain](loop_gain.png)
 
@@ -190,7 +194,8 @@ Loop gain of the extracted amp in PH3, the heaviest network, at tt, by Tian's me
 loop.
 
 The four plots are drawn by doc/plots/plot.py from the runs of `make record-plots` (the model and
-ota_pm at tt, ota_settle at ss_cold) on the tree of fa41c07. Drawing needs
+ota_pm at tt, ota_settle at ss_cold) on the tree of fa41c07, except the PHC settling, which is drawn
+from the same ota_settle run on the tree of acaf2f5. Drawing needs
 matplotlib.
 
 ## Layout

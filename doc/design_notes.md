@@ -168,6 +168,43 @@ transconductance went up where it costs least: the output mirrors carry a quarte
 degrees at ff_hot (same loop-gain run). The comparator's strobe 25 ns into PHC moves the residue at
 49 ns by 0.004 mV (ota_settle, ss_cold), so the latch inputs need no isolation.
 
+**Settling read one clock late.** phase_pwl's first word is the state before the first edge, so in
+the old ota_settle PHB began at 1275 ns and PHC at 1325 ns, one clock earlier than the deck assumed.
+Its reading at 1399.9 ns fell 74.9 ns into PHC, in a repeated PHC clock, and its only input, +0.4 V,
+is the one where C2's held residue equals PHC's output. The ota_settle figures above that came from
+that deck were read so. The bench now runs three first cycles back to back,
++0.4 V with VR = +Vref and +0.105 V and -0.105 V just past the thresholds with VR = +Vref and
+-Vref, and reads each 24.9 ns after PHC's own edge against the same cycles with PHB and PHC held
+three clocks. The three-clock reference gives 398.93 mV at +0.4 V, as the six-clock one did. Read so,
+the design of 7b6b322 gave 0.012, 1.49 and 1.52 mV at ss_cold (ota_settle on 9d3f343), so the
+settling row was missed after a decision just past a threshold.
+
+**PHC's charge return drawn from the output.** In PHC C4's charge C (Vres - VR) returns to C2
+through S, and C2's free plate draws it from the output. In waveforms of the +0.105 V cycle at
+ss_cold (a scratch copy of the run folder with the nodes of C2, C4, X and S saved) the output stood
+within 2 mV of its final value at the end of PHB, jumped by about 47 mV within 1.5 ns of the
+closings and came back with about 5.4 ns, 1.4 mV short at 24.9 ns. At +0.4 V nothing is drawn.
+Attempts, each ota_settle at ss_cold with the extracted amp:
+
+| Attempt | +0.4 V | +0.105 V | -0.105 V | PHB's part | Run |
+|---|---|---|---|---|---|
+| design of 7b6b322 | 0.012 mV | 1.49 mV | 1.52 mV | 0.05 to 0.07 mV | ota_settle on 9d3f343 |
+| b2o and b4z closed in PHB, summing plates of C2 and C4 floating | 0.036 mV | 1.29 mV | 1.31 mV | 0.08 to 0.10 mV | signoff sim, scratch tree |
+| the same with i24 joining the summing plates of C2 and C4 in PHB and PHC, taken | 0.088 mV | 0.102 mV | 0.093 mV | 0.18 to 0.19 mV | signoff sim on the tree of acaf2f5 |
+
+The second attempt put the free plates at their PHC levels before PHC, and the kick stayed, so it
+was the charge and not the plates' moves. With i24 the return happens in PHB, while the OTA settles
+PHB's own step from reset over the whole clock, and S then joins plates that already sit near its
+level. The summing plates of C2 and C4 hold their sum of charge from PH9 and PH6 until S joins them,
+so the residues moved by 0.012 mV at most. PHB's shortfall grew with C2 and C4 in series on its
+output, and it now sets most of what is left at 24.9 ns. With tap1, tap2 and P at the late end of
+the timing requirement (0.6, 1.2 and 3.0 ns after clk) the figure is 0.068 mV, and at the early end
+(0.3, 0.6 and 0.8 ns) 0.115 mV (the runs of make record-settle-ends, on the tree of acaf2f5): a later P lengthens PHB's
+shortfall, which Cc carries into PHC against PHC's own error, so the error does not grow with P's
+delay. P's latest move in the requirement was 1 ns before clk's fall and is now 2 ns after tap2's
+rise, about 0.8 ns more than the routed controller takes at the kit's slow corner (ctrl_flow on
+7b6b322, output setup slack 22.2 ns against the old bound).
+
 ## Simulation time
 
 The first column's drivers held about 120 kit cells behind a common gate pulse that switched every
