@@ -170,11 +170,13 @@ def test_edge_without_free_plate_takes_the_last_summing_plate(tmp_path):
     assert "phb to phc, a3x opens" in output
 
 
-def test_summing_plate_on_tap1_reads_negative(tmp_path):
-    moved = {("gn_a2s", edge): 0.6 * NS for edge in range(1, 60)}
+@pytest.mark.parametrize("name", ["a2s", "i24"])
+def test_summing_plate_on_tap1_reads_negative(tmp_path, name):
+    """i24 opens as a summing plate too, though its logic is decoded from three bits."""
+    moved = {(f"gn_{name}", edge): 0.6 * NS for edge in range(1, 60)}
     result, output = measured(tmp_path, late_gate=moved)
     assert result["order_ns"][0] == pytest.approx(-0.1, abs=2e-4)
-    assert "a2s opens" in output
+    assert f"{name} opens" in output
 
 
 def test_glitch_on_a_closed_switch_counts_both_crossings(tmp_path):
@@ -297,14 +299,6 @@ def test_crossings_interpolate():
     times = [0.0, 1.0, 2.0, 3.0]
     assert edges.crossings(times, [0.0, 1.2, 1.2, 0.0], 0.6) == [(0.5, True), (2.5, False)]
     assert edges.crossings(times, [0.0, 0.3, 0.9, 0.0], 0.6) == [(1.5, True), (pytest.approx(2 + 1 / 3), False)]
-
-
-def test_island_opening_on_tap1_reads_negative(tmp_path):
-    """i24 opens as a summing plate, so a driver on tap1 puts it after the free plates."""
-    moved = {("gn_i24", edge): 0.6 * NS for edge in range(1, 60)}
-    result, output = measured(tmp_path, late_gate=moved)
-    assert result["order_ns"][0] == pytest.approx(-0.1, abs=2e-4)
-    assert "i24 opens" in output
 
 
 def test_island_glitch_counts(tmp_path):
