@@ -34,7 +34,7 @@ amp (the OTA with its CMFB) is drawn and extracted (capacitance only), and every
 column simulates that extraction; bias, swnet, cmp15 and taps are schematics with estimated wire
 loads. The Source column says which: "extracted amp" means the run holds the extracted amp with the
 other blocks as schematics, "schematic" means no extracted block took part. The run is named beside
-each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit 34eadc4, and "make
+each figure: "CI" is `signoff run` in the clean-clone .ci/run of commit b99d3d0, and "make
 record-..." or "signoff sim" is the recorded run of the commit named. "model" means the real-number
 model, with its parameters from block simulations of the extracted amp and the other blocks'
 schematics at the same corner or mismatch sample in the same run. The column's benches drive tap1
@@ -46,12 +46,12 @@ signoff/pending with their reasons.
 | Codes for -0.32, 0, +0.32 V, offset register at zero, after the 16-clock start-up count | 102, 511, 921 at tt and ff_hot, 102, 511, 920 at ss_cold (ideal 102, 511, 921) | within 3 LSB | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
 | DC error, worst of nine conversions | 1 LSB | 3 LSB | ss_cold (+0.32 V) | extracted amp | adc_dc, CI |
 | Analog supply current | 145.7 uA | 150 uA | tt | extracted amp | adc_dc, CI |
-| Driver supply current and the levels' average currents over a conversion (printed) | vddd 7.2 to 7.5 uA; vrefp +0.11, vrefm -0.11, vcm -0.12, vcmi under 0.01 uA at +-0.32 V | none | tt | extracted amp | adc_dc, CI |
-| Output common mode against vcm, at the strobe and at the end of every hold phase | 15.1 mV worst (5.8 at tt, 4.6 at ff_hot) | 20 mV, project row | ss_cold | extracted amp | adc_dc, CI |
+| Driver supply current and the levels' average currents over a conversion (printed) | vddd 7.3 to 7.7 uA; vrefp +0.11, vrefm -0.11, vcm -0.12, vcmi under 0.01 uA at +-0.32 V | none | tt | extracted amp | adc_dc, CI |
+| Output common mode against vcm, at the strobe and at the end of every hold phase | 15.1 mV worst (5.8 at tt, 4.7 at ff_hot) | 20 mV, project row | ss_cold | extracted amp | adc_dc, CI |
 | Latch kick on the output common mode after the strobe (cm_peak_mv, printed) | 13.3 to 21.5 mV | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
-| X common mode over the second halves of the hold phases (vcmi 0.45 V) | 0.417 to 0.457 V | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
-| Output common mode under mismatch, worst of each sample's hold phases (zero-input transient of the characterisation) | 2.1 to 104.4 mV over 30 samples, 11 above 20 mV, sigma 20.9 mV (printed) | none (open, see pending) | tt | extracted amp | model_offset, CI |
-| Residue settling 24.9 ns after PHC's edge, against PHB and PHC held three clocks, worst of first cycles at +0.4 V and +-0.105 V | 0.102 mV (0.068 and 0.115 mV with tap1, tap2 and P at the late and early ends of the timing requirement) | 0.2 mV | ss_cold | extracted amp | ota_settle, signoff sim on the tree of acaf2f5, and make record-settle-ends on it |
+| X common mode over the second halves of the hold phases (vcmi 0.45 V) | 0.421 to 0.457 V | none | tt, ss_cold, ff_hot | extracted amp | adc_dc, CI |
+| Output common mode under mismatch, worst of each sample's hold phases (zero-input transient of the characterisation) | 2.2 to 104.6 mV over 30 samples, 12 above 20 mV, sigma 20.9 mV (printed) | none (open, see pending) | tt | extracted amp | model_offset, CI |
+| Residue settling 24.9 ns after PHC's edge, against PHB and PHC held three clocks, worst of first cycles at +0.4 V and +-0.105 V | 0.102 mV (0.068 and 0.115 mV with tap1, tap2 and P at the late and early ends of the timing requirement) | 0.2 mV | ss_cold | extracted amp | ota_settle, CI; the ends from make record-settle-ends on the tree of acaf2f5 |
 | Phase margin, PH3 and PH9, differential and common mode | 68.2 deg least (PH9) | 55 deg | ff_hot | extracted amp | ota_pm, CI |
 | Phase margin, the lighter networks (PH2, PH5, PH6, PH8, PHB, PHC, reset) | 61.0 deg least (PH8) | 55 deg, project row | ss_cold | extracted amp | ota_pm, CI |
 | Bias start-up, current 2 us after a supply ramp against 10 us after | 100 % | 90 to 110 % | tt, ss_cold, ff_hot | extracted amp | ota_pm, CI |
@@ -63,27 +63,27 @@ signoff/pending with their reasons.
 | Order of the switch edges: last summing plate's opening to first free plate's, last opening to first closing, clk, tap1, W and P at the early end of their requirement | 0.265 ns least (0.327 ns to a closing) | 0.1 ns, project row | ss_cold | schematic | edges, CI |
 | Switch gates that move while their bit's W and P agree, both ends of the requirement | 0 | 0, project row | tt, ss_cold, ff_hot | schematic | edges, CI |
 | Delay of tap1 after clk and of tap2 after tap1, rising and falling edges, a pair's load with the routed controller's clock roots and swnet's gates, far column | 0.327 to 0.540 ns and 0.332 to 0.542 ns | 0.3 to 0.6 ns, project rows | tt, ss_cold, ff_hot | schematic | taps, CI |
-| Crosstalk: column A at +0.3196 V beside column B stepped from -0.398 to +0.398 V, one bias cell, against A alone | code 920 in both (xtalk_lsb 0), level -0.0050 LSB (920.574 to 920.569) | none, stretch | tt | extracted amp | pair, CI |
-| Input sampling error on C2, worst previous residue, read when C2's summing plate opens | 1.33 LSB (0.97 at tt, 0.82 at ff_hot) | 0.5 LSB, project row (missed, see pending) | ss_cold | schematic | sampling, CI |
+| Crosstalk: column A at +0.3196 V beside column B stepped from -0.398 to +0.398 V, one bias cell, against A alone | code 920 in both (xtalk_lsb 0), level -0.0034 LSB (920.578 to 920.574) | none, stretch | tt | extracted amp | pair, CI |
+| Input sampling error on C2, worst previous residue, read when C2's summing plate opens | 1.31 LSB (0.95 at tt, 0.81 at ff_hot) | 0.5 LSB, project row (missed, see pending) | ss_cold | schematic | sampling, CI |
 | Charge stored by the PHC to PH4 edge at a +-0.4 V residue | 0.32 fC on C1, 0.43 fC on CR1 and CR2 at ff_hot (0.12 and 0.34 fC at ss_cold); the strobe ends 0.81 ns after C1's summing gate crosses at ff_hot | none | ff_hot, ss_cold | schematic | inject, make record-inject on 34eadc4 |
 | Least Vds - Vdsat in amp and bias (plan: 0.1 V) | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn, bias replica) at ff_hot | open, see pending | ss_cold, ff_hot | schematic | ota_op, make record-op and signoff sim at ff_hot on 34eadc4 |
-| CPU time of one whole-column conversion with its start-up count | 431 s beside one other run (224 s for the drivers before this change, run beside it); 440 to 486 s in CI with every core busy | 5 min on an idle machine (missed) | tt (all three in CI) | extracted amp | adc_dc, make record-cpu on 34eadc4 and on e227e51, and CI |
-| CPU time of the DC bench (conversion, characterisation without .noise, model) | 489 s beside one other run; 518 to 564 s in CI | 6 min on an idle machine (missed) | tt (all three in CI) | extracted amp | adc_dc, make record-cpu on 34eadc4, and CI |
+| CPU time of one whole-column conversion with its start-up count | 912 s against 876 s for 7b6b322, the two run side by side on this machine's present state (159 260 against 158 200 Newton iterations); 816 to 991 s in CI with every core busy | 5 min on an idle machine (missed) | tt (all three in CI) | extracted amp | adc_dc, signoff sim on b99d3d0 and 7b6b322 beside each other, and CI |
+| CPU time of the DC bench (conversion, characterisation without .noise, model) | 1083 s beside the run of 7b6b322 (1029 s); 921 to 1143 s in CI | 6 min on an idle machine (missed) | tt (all three in CI) | extracted amp | adc_dc, signoff sim on b99d3d0 and 7b6b322 beside each other, and CI |
 | Back-to-back conversions, +0.41 V then 0 V, second code | 513 (ideal 511) | within 3 LSB | tt | extracted amp | adc_b2b, make record-b2b on 34eadc4 |
 | Model against transistors, \|model code - transistor code\| for -0.32, 0, +0.32 V | 0, 0, 0 at tt and ff_hot, 0, 0, 1 at ss_cold (model 921, transistors 920 at +0.32 V) | 1 LSB | tt, ss_cold, ff_hot | model and extracted amp | adc_dc, CI |
-| Model level less transistor level (level_gap_lsb, printed) | -0.12, -0.01, +0.11 LSB at tt, -0.36, 0.00, +0.36 at ss_cold, +0.08, -0.01, -0.09 at ff_hot | none | tt, ss_cold, ff_hot | model and extracted amp | adc_dc, CI |
-| DNL of a ramp of 17120 conversions, thresholds as characterised | 0.036 LSB worst, no missing code | 0.7 LSB, none missing | tt, ss_cold, ff_hot | model | model, CI |
-| Zero-input offset after the start-up calibration, sigma of 30 samples | 0.34 LSB | 0.5 LSB | tt | model | model_offset, CI |
-| Same before calibration (printed) | 0.73 LSB | none | tt | model | model_offset, CI |
-| Input-referred noise, an estimate from .noise of the hold networks and kT/C of the other sampling events | 0.83 LSB rms (0.79 at ss_cold, 1.02 at ff_hot), the OTA 0.71 of it at tt | 0.5 LSB, stretch (missed) | tt | model | model, CI |
-| SNDR, 4096 conversions of a sine at 118.5 kHz | 52.4 dB (52.9 at ss_cold, 50.9 at ff_hot) | 56 dB, stretch (missed) | tt | model | model, CI |
+| Model level less transistor level (level_gap_lsb, printed) | -0.14, 0.00, +0.14 LSB at tt, -0.39, 0.00, +0.40 at ss_cold, +0.07, 0.00, -0.07 at ff_hot | none | tt, ss_cold, ff_hot | model and extracted amp | adc_dc, CI |
+| DNL of a ramp of 17120 conversions, thresholds as characterised | 0.097 LSB worst (ss_cold; 0.036 at tt and ff_hot), no missing code | 0.7 LSB, none missing | tt, ss_cold, ff_hot | model | model, CI |
+| Zero-input offset after the start-up calibration, sigma of 30 samples | 0.30 LSB | 0.5 LSB | tt | model | model_offset, CI |
+| Same before calibration (printed) | 0.76 LSB | none | tt | model | model_offset, CI |
+| Input-referred noise, an estimate from .noise of the hold networks and kT/C of the other sampling events | 0.83 LSB rms (0.78 at ss_cold, 1.01 at ff_hot), the OTA 0.70 of it at tt | 0.5 LSB, stretch (missed) | tt | model | model, CI |
+| SNDR, 4096 conversions of a sine at 118.5 kHz | 52.5 dB (52.9 at ss_cold, 50.9 at ff_hot) | 56 dB, stretch (missed) | tt | model | model, CI |
 | Controller testbench around the model (calibration, range, back-to-back, start and cal_req at four offsets in the clock, cal_req and reset mid-conversion) | 0 failures | 0 | | model and RTL | ctrl_tb, CI |
 | Reset test, outputs unknown after reset | 0 | 0 | | RTL, Icarus | ctrl_reset, CI |
-| Controller through the stock OpenROAD flow: routing, antenna and DRC violations | 0 (1083 cells, 37384 um2 of core) | 0 | kit's slow and fast Liberty | routed controller | ctrl_flow, CI |
-| Controller slack with a 5 % derate: setup, recovery, hold, removal | +9.43, +13.64, +0.253, +0.516 ns (slow); +12.33, +14.40, +0.095, +0.197 ns (fast) | 0 ns | kit's slow and fast Liberty | routed controller | ctrl_flow, CI |
+| Controller through the stock OpenROAD flow: routing, antenna and DRC violations | 0 (1165 cells, 38966 um2 of core) | 0 | kit's slow and fast Liberty | routed controller | ctrl_flow, CI |
+| Controller slack with a 5 % derate: setup, recovery, hold, removal | +0.888, +13.11, +0.267, +0.766 ns (slow); +1.495, +14.19, +0.0995, +0.298 ns (fast); setup is now set by P, settled 2 ns after tap2's rise | 0 ns | kit's slow and fast Liberty | routed controller | ctrl_flow, CI |
 | Planted faults: a summing-plate driver on tap1; C2's p-side input switch on vinm; xmfa gated from xp in the layout; the latch's reference pair 3 um wide; the calibration average shifted by one bit | caught by edge_order, by LVS, by dnl and by logic_bench; the input-switch fault moves sampling_error to 512 LSB, but that row is missed without it, so it is pending | caught | | | CI |
-| Clean-clone CI | 41.7 min wall, 215 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (22 of 23, sampling_error pending); the same figures and 49.8 min, 256 CPU-minutes for 0630501, whose only change to what runs is a refactor with the same generated sources, on a slower machine state (conversions 508 to 565 s) | 30 min and 200 CPU-minutes (missed) | | | .ci/run of 34eadc4 and of 0630501 |
-| CPU time of the pair bench (A alone and the pair, in parallel) | 445 and 1072 s | | tt | | pair, CI |
+| Clean-clone CI | 79.8 min wall, 422 CPU-minutes on 8 cores, rc 0, SIGNOFF PASS for amp, SIGNOFF OPEN for hemcyc (23 of 24, sampling_error pending). The machine ran about twice as slow as for the CI of 34eadc4 (41.7 min, 215 CPU-minutes): the conversion of 7b6b322 took 876 s against 431 s then, and b99d3d0's 912 s beside it | 30 min and 200 CPU-minutes (missed) | | | .ci/run of b99d3d0 |
+| CPU time of the pair bench (A alone and the pair, in parallel) | 881 and 1956 s | | tt | | pair, CI |
 
 The layout of amp (layout/amp.py, `make layout`) puts the input pair and its flipped voltage
 followers in a common centroid of wells A | B B | A with dummies, interdigitates the mirrors, and

@@ -132,38 +132,38 @@ signoff/amp.toml for amp's own rows) on the commit named.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 0 LSB (codes 102, 511, 921) | tt | extracted amp | clean-clone CI of 34eadc4 |
-| dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of 34eadc4 |
-| supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | clean-clone CI of 34eadc4 |
-| settling: residue error 24.9 ns after PHC's edge against PHB and PHC held, worst of first cycles at +0.4 V and +-0.105 V | at most 0.2 mV | 0.102 mV; 0.068 mV with tap1, tap2 and P at the late end of the timing requirement, 0.115 mV at the early end | ss_cold | extracted amp | signoff sim on the tree of acaf2f5; make record-settle-ends on the same tree |
-| phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | clean-clone CI of 34eadc4 |
-| bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of 34eadc4 |
-| ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | clean-clone CI of 34eadc4 |
-| cmp_threshold_hi: +Vref/4 threshold error, mean magnitude plus 3 sigma of 30 samples | +-60 mV | 15.9 mV | ss_cold (worst) | schematic | clean-clone CI of 34eadc4 |
-| cmp_threshold_lo: -Vref/4 threshold error, the same | +-60 mV | 21.1 mV | ss_cold (worst) | schematic | clean-clone CI of 34eadc4 |
-| model_agreement: \|model code - transistor code\| at -0.32, 0 and +0.32 V | at most 1 LSB | 1 LSB (model 921, transistors 920 at +0.32 V at ss_cold; 0 elsewhere) | tt, ss_cold, ff_hot | model and extracted amp | clean-clone CI of 34eadc4 |
-| dnl: largest \|DNL\| of a ramp | at most 0.7 LSB | 0.036 LSB | tt, ss_cold, ff_hot | model | clean-clone CI of 34eadc4 |
-| missing_codes | none | none | tt, ss_cold, ff_hot | model | clean-clone CI of 34eadc4 |
-| offset_calibrated: zero-input offset after calibration, sigma of 30 samples | at most 0.5 LSB | 0.34 LSB | tt | model | clean-clone CI of 34eadc4 |
-| offset_uncalibrated: the same before calibration (printed) | none | 0.73 LSB | tt | model | clean-clone CI of 34eadc4 |
-| noise: input-referred thermal noise, an estimate from .noise and kT/C (stretch) | at most 0.5 LSB rms | 0.83 LSB (0.79 at ss_cold, 1.02 at ff_hot), missed | tt | model | clean-clone CI of 34eadc4 |
-| sndr: sine at 118.5 kHz (stretch) | at least 56 dB | 52.4 dB (52.9 at ss_cold, 50.9 at ff_hot), missed | tt | model | clean-clone CI of 34eadc4 |
-| logic_bench: controller testbench around the model, failed checks | 0 | 0 |  | model and RTL | clean-clone CI of 34eadc4 |
-| logic_reset: outputs unknown after reset, Icarus | 0 | 0 |  | RTL | clean-clone CI of 34eadc4 |
-| logic_route: routing, antenna and DRC violations of the routed controller | 0 | 0 (1083 cells, 37384 um2 of core) | kit's slow and fast Liberty | routed controller | clean-clone CI of 34eadc4 |
-| logic_slack: worst setup, recovery, hold and removal slack, 5 % derate | at least 0 ns | +0.095 ns (hold, fast); setup +9.43 and +12.33 ns, recovery +13.64 and +14.40 ns, hold +0.253 ns, removal +0.516 and +0.197 ns at the slow and fast corners | kit's slow and fast Liberty | routed controller | clean-clone CI of 34eadc4 |
-| pair_crosstalk: A's code beside B converting a full-scale step, against A alone (stretch) | none | 0 LSB (code 920 alone and beside B, whose code is 1019), level -0.0050 LSB (920.574 to 920.569) | tt | extracted amp | clean-clone CI of 34eadc4 |
-| open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff/amp.toml in the clean-clone CI of 34eadc4 |
-| amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff/amp.toml in the clean-clone CI of 34eadc4 |
-| sampling_error (project): charge on C2 against the input when its summing plate opens, worst previous residue | at most 0.5 LSB | 1.33 LSB (0.97 at tt, 0.82 at ff_hot), missed | ss_cold | schematic | clean-clone CI of 34eadc4 |
-| settling_threshold (project): the settling row's cycles at +0.105 V and -0.105 V alone | at most 0.2 mV | 0.102 mV | ss_cold | extracted amp | signoff sim on the tree of acaf2f5 |
-| cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 15.1 mV (5.8 at tt, 4.6 at ff_hot) | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
-| phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | clean-clone CI of 34eadc4 |
-| cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.9 mV (2.1 to 104.4 mV, 11 samples above 20 mV) | tt | extracted amp | clean-clone CI of 34eadc4 |
-| tap1_delay (project): clk to tap1 at the far column of a pair | 0.3 to 0.6 ns | 0.327 to 0.540 ns | tt, ss_cold, ff_hot | schematic | clean-clone CI of 34eadc4 |
-| tap2_gap (project): tap1 to tap2 at the far column of a pair | 0.3 to 0.6 ns | 0.332 to 0.542 ns | tt, ss_cold, ff_hot | schematic | clean-clone CI of 34eadc4 |
-| edge_order (project): least time from a summing plate's opening to a free plate's, and from an opening to a closing, at either end of the timing requirement | at least 0.1 ns | 0.265 ns (0.327 ns to a closing) | ss_cold | schematic | clean-clone CI of 34eadc4 |
-| edge_glitches (project): switch gates that move while their bit's W and P agree | 0 | 0 | tt, ss_cold, ff_hot | schematic | clean-clone CI of 34eadc4 |
+| dc_error_typical: \|code - ideal code\| at -0.32, 0 and +0.32 V, offset register at zero | at most 3 LSB | 0 LSB (codes 102, 511, 921) | tt | extracted amp | clean-clone CI of b99d3d0 |
+| dc_error: the same at every corner | at most 3 LSB | 1 LSB (102, 511, 920 at ss_cold, 102, 511, 921 at ff_hot) | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of b99d3d0 |
+| supply_current: analog supply over a conversion, bias reference included | at most 150 uA | 145.7 uA (145.9 at +-0.32 V) | tt | extracted amp | clean-clone CI of b99d3d0 |
+| settling: residue error 24.9 ns after PHC's edge against PHB and PHC held, worst of first cycles at +0.4 V and +-0.105 V | at most 0.2 mV | 0.102 mV (0.088 at +0.4 V); 0.068 mV with tap1, tap2 and P at the late end of the timing requirement, 0.115 mV at the early end | ss_cold | extracted amp | clean-clone CI of b99d3d0; the ends from make record-settle-ends on the tree of acaf2f5 |
+| phase_margin: PH3 and PH9 networks, differential and common mode | at least 55 deg | 68.2 deg (70.2 at tt) | ff_hot | extracted amp | clean-clone CI of b99d3d0 |
+| bias_startup: amp current 2 us after a supply ramp against 10 us after | 90 to 110 % | 100 % | tt, ss_cold, ff_hot | extracted amp | clean-clone CI of b99d3d0 |
+| ota_offset: OTA input offset, sigma of 30 samples (printed) | none | 3.92 mV | tt | extracted amp | clean-clone CI of b99d3d0 |
+| cmp_threshold_hi: +Vref/4 threshold error, mean magnitude plus 3 sigma of 30 samples | +-60 mV | 15.9 mV | ss_cold (worst) | schematic | clean-clone CI of b99d3d0 |
+| cmp_threshold_lo: -Vref/4 threshold error, the same | +-60 mV | 21.1 mV | ss_cold (worst) | schematic | clean-clone CI of b99d3d0 |
+| model_agreement: \|model code - transistor code\| at -0.32, 0 and +0.32 V | at most 1 LSB | 1 LSB (model 921, transistors 920 at +0.32 V at ss_cold; 0 elsewhere) | tt, ss_cold, ff_hot | model and extracted amp | clean-clone CI of b99d3d0 |
+| dnl: largest \|DNL\| of a ramp | at most 0.7 LSB | 0.097 LSB at ss_cold (0.036 at tt and ff_hot) | tt, ss_cold, ff_hot | model | clean-clone CI of b99d3d0 |
+| missing_codes | none | none | tt, ss_cold, ff_hot | model | clean-clone CI of b99d3d0 |
+| offset_calibrated: zero-input offset after calibration, sigma of 30 samples | at most 0.5 LSB | 0.30 LSB | tt | model | clean-clone CI of b99d3d0 |
+| offset_uncalibrated: the same before calibration (printed) | none | 0.76 LSB | tt | model | clean-clone CI of b99d3d0 |
+| noise: input-referred thermal noise, an estimate from .noise and kT/C (stretch) | at most 0.5 LSB rms | 0.83 LSB (0.78 at ss_cold, 1.01 at ff_hot), missed | tt | model | clean-clone CI of b99d3d0 |
+| sndr: sine at 118.5 kHz (stretch) | at least 56 dB | 52.5 dB (52.9 at ss_cold, 50.9 at ff_hot), missed | tt | model | clean-clone CI of b99d3d0 |
+| logic_bench: controller testbench around the model, failed checks | 0 | 0 |  | model and RTL | clean-clone CI of b99d3d0 |
+| logic_reset: outputs unknown after reset, Icarus | 0 | 0 |  | RTL | clean-clone CI of b99d3d0 |
+| logic_route: routing, antenna and DRC violations of the routed controller | 0 | 0 (1165 cells, 38966 um2 of core) | kit's slow and fast Liberty | routed controller | clean-clone CI of b99d3d0 |
+| logic_slack: worst setup, recovery, hold and removal slack, 5 % derate | at least 0 ns | +0.0995 ns (hold, fast); setup +0.888 and +1.495 ns (the P lines), recovery +13.11 and +14.19 ns, hold +0.267 ns, removal +0.766 and +0.298 ns at the slow and fast corners | kit's slow and fast Liberty | routed controller | clean-clone CI of b99d3d0 |
+| pair_crosstalk: A's code beside B converting a full-scale step, against A alone (stretch) | none | 0 LSB (code 920 alone and beside B, whose code is 1019), level -0.0034 LSB (920.578 to 920.574) | tt | extracted amp | clean-clone CI of b99d3d0 |
+| open_loop_gain: amp alone, least of 0 and +-0.4 V differential output | at least 46 dB | 52.3 dB | ff_hot | extracted amp | signoff/amp.toml in the clean-clone CI of b99d3d0 |
+| amp's layout: DRC and LVS | no error, match | no DRC error, LVS match (42 devices, 15 ports), 2463 um2 |  | layout | signoff/amp.toml in the clean-clone CI of b99d3d0 |
+| sampling_error (project): charge on C2 against the input when its summing plate opens, worst previous residue | at most 0.5 LSB | 1.31 LSB (0.95 at tt, 0.81 at ff_hot), missed | ss_cold | schematic | clean-clone CI of b99d3d0 |
+| settling_threshold (project): the settling row's cycles at +0.105 V and -0.105 V alone | at most 0.2 mV | 0.102 mV | ss_cold | extracted amp | clean-clone CI of b99d3d0 |
+| cm_error (project): output common mode against vcm at the strobe and the end of each hold phase | at most 20 mV | 15.1 mV (5.8 at tt, 4.7 at ff_hot) | ss_cold | extracted amp | clean-clone CI of b99d3d0 |
+| phase_margin_light (project): PH2, PH5, PH6, PH8, PHB, PHC and a reset phase | at least 55 deg | 61.0 deg (PH8) | ss_cold | extracted amp | clean-clone CI of b99d3d0 |
+| cm_error_mismatch (project): output common mode under mismatch, sigma of 30 samples (stretch) | none | 20.9 mV (2.2 to 104.6 mV, 12 samples above 20 mV) | tt | extracted amp | clean-clone CI of b99d3d0 |
+| tap1_delay (project): clk to tap1 at the far column of a pair | 0.3 to 0.6 ns | 0.327 to 0.540 ns | tt, ss_cold, ff_hot | schematic | clean-clone CI of b99d3d0 |
+| tap2_gap (project): tap1 to tap2 at the far column of a pair | 0.3 to 0.6 ns | 0.332 to 0.542 ns | tt, ss_cold, ff_hot | schematic | clean-clone CI of b99d3d0 |
+| edge_order (project): least time from a summing plate's opening to a free plate's, and from an opening to a closing, at either end of the timing requirement | at least 0.1 ns | 0.265 ns (0.327 ns to a closing) | ss_cold | schematic | clean-clone CI of b99d3d0 |
+| edge_glitches (project): switch gates that move while their bit's W and P agree | 0 | 0 | tt, ss_cold, ff_hot | schematic | clean-clone CI of b99d3d0 |
 
 ## Typical characteristics
 
@@ -213,10 +213,10 @@ The rows below are measured and not met. signoff/pending lists them with their r
 
 | Item | Figure | Limit | Run |
 |---|---|---|---|
-| sampling_error: the pixel line has not settled from the worst previous charge on C2 when C2's summing plate opens after PH2 | 1.33 LSB at ss_cold, 0.97 at tt, 0.82 at ff_hot | 0.5 LSB | clean-clone CI of 34eadc4 |
+| sampling_error: the pixel line has not settled from the worst previous charge on C2 when C2's summing plate opens after PH2 | 1.31 LSB at ss_cold, 0.95 at tt, 0.81 at ff_hot | 0.5 LSB | clean-clone CI of b99d3d0 |
 | Vds - Vdsat of the FVF feedback devices and the bias replica | -90.4 mV (xmba, xmbb) at ss_cold, -91.1 mV (xrcn) at ff_hot | 0.1 V (plan) | make record-op and signoff sim ota_op at ff_hot on 34eadc4 |
-| Output common mode under mismatch | 2.1 to 104.4 mV over 30 samples, 11 above 20 mV | 20 mV, as at the nominal sample | clean-clone CI of 34eadc4 |
-| noise and sndr (stretch rows) | 0.83 LSB rms and 52.4 dB at tt | 0.5 LSB and 56 dB | clean-clone CI of 34eadc4 |
+| Output common mode under mismatch | 2.2 to 104.6 mV over 30 samples, 12 above 20 mV | 20 mV, as at the nominal sample | clean-clone CI of b99d3d0 |
+| noise and sndr (stretch rows) | 0.83 LSB rms and 52.5 dB at tt | 0.5 LSB and 56 dB | clean-clone CI of b99d3d0 |
 
 The column's benches run the controller in d_cosim with 0.4 to 0.5 ns from each input edge to
 its outputs. The routed controller delivers its lines within the column's timing requirement with

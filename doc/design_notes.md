@@ -205,6 +205,21 @@ delay. P's latest move in the requirement was 1 ns before clk's fall and is now 
 rise, about 0.8 ns more than the routed controller takes at the kit's slow corner (ctrl_flow on
 7b6b322, output setup slack 22.2 ns against the old bound).
 
+**Figures that moved with i24** (clean-clone CI of b99d3d0 against that of 34eadc4): codes, supply
+current, common mode and phase margins are as before. The model's largest DNL at ss_cold rose from
+0.036 to 0.097 LSB (0.036 LSB at tt and ff_hot), the calibrated offset went from 0.34 to 0.30 LSB
+and the uncalibrated one from 0.73 to 0.76 LSB, and the level gap between model and transistors at
++-0.32 V and ss_cold from 0.36 to 0.40 LSB. The rise of the DNL at ss_cold was not traced. The routed
+controller grew from 1083 to 1165 cells to meet the new bound on P, with +0.888 ns of setup slack
+at the slow corner. The charge stored at the PHC to PH4 edge (make record-inject) and the
+back-to-back case (make record-b2b) were not rerun.
+
+That CI took 79.8 minutes and 422 CPU-minutes, twice the 41.7 minutes and 215 CPU-minutes of
+34eadc4's, with each conversion 816 to 991 s against 440 to 486 s. The change is not the cause:
+adc_dc at tt and vid = 0 on 7b6b322 and on b99d3d0, run side by side after that CI, took 876 and 912
+s for the conversion with 158 200 and 159 260 Newton iterations, where 7b6b322's tree took 431 s in
+its own record. The machine itself ran about half as fast that day.
+
 ## Simulation time
 
 The first column's drivers held about 120 kit cells behind a common gate pulse that switched every
