@@ -217,8 +217,8 @@ back-to-back case (make record-b2b) were not rerun.
 That CI took 79.8 minutes and 422 CPU-minutes, twice the 41.7 minutes and 215 CPU-minutes of
 34eadc4's, with each conversion 816 to 991 s against 440 to 486 s. The change is not the cause:
 adc_dc at tt and vid = 0 on 7b6b322 and on b99d3d0, run side by side after that CI, took 876 and 912
-s for the conversion with 158 200 and 159 260 Newton iterations, where 7b6b322's tree took 431 s in
-its own record. The machine itself ran about half as fast that day.
+s for the conversion with 158 200 and 159 260 Newton iterations, where the same circuit as 7b6b322's
+took 431 s in make record-cpu on 34eadc4. The machine itself ran about half as fast that day.
 
 ## Simulation time
 
