@@ -154,8 +154,9 @@ def cycle_figures(log, name):
 def settling(folder, output):
     rows = common_mode.read_columns(run_file(folder, "cm.txt"))
     log = run_file(folder, "run.log").read_text()
-    if characterise.failures(log):
-        raise PlotError(f"ota_settle run.log: {characterise.failures(log)[0]}")
+    problems = characterise.failures(log)
+    if problems:
+        raise PlotError(f"ota_settle run.log: {problems[0]}")
     inputs, finals, printed = (cycle_figures(log, name) for name in ("vid_v", "residue_mv", "err_mv"))
     limit = spec_limit("settling")
 
@@ -169,7 +170,7 @@ def settling(folder, output):
     output_difference = numpy.array([row[4] - row[5] for row in rows])
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=SIZE, sharex=True)
     result = {}
-    for start, vid, final_mv, err_mv in zip(PHC_STARTS, inputs, finals, printed):
+    for cycle, (start, vid, final_mv, err_mv) in enumerate(zip(PHC_STARTS, inputs, finals, printed)):
         window = (times >= start - 2e-9) & (times <= start + PHC_LENGTH - 1e-9)
         if numpy.count_nonzero(window) < 20:
             raise PlotError("cm.txt holds too few samples around PHC")
@@ -181,7 +182,6 @@ def settling(folder, output):
         upper.plot(into, (output_difference[window] - final) * 1e3, linewidth=1, label=label)
         lower.semilogy(into, numpy.maximum(error, 1e-7) * 1e3, linewidth=1,
                        label=f"{label}: {at_reading * 1e3:.3f} mV at {READING * 1e9:.1f} ns")
-        cycle = len(result) // 3
         result.update({f"final_mv_{cycle}": final_mv, f"err_reading_mv_{cycle}": at_reading * 1e3, f"printed_err_mv_{cycle}": err_mv})
     upper.set_ylabel("output less final (mV)")
     upper.legend(loc="upper right", fontsize="small")
