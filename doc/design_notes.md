@@ -220,6 +220,15 @@ adc_dc at tt and vid = 0 on 7b6b322 and on b99d3d0, run side by side after that 
 s for the conversion with 158 200 and 159 260 Newton iterations, where the same circuit as 7b6b322's
 took 431 s in make record-cpu on 34eadc4. The machine itself ran about half as fast that day.
 
+**i24 beside the static words and the edge bench.** The first build of i24 changed the phase table
+and swnet alone. The static PHB words of ota_pm and of the characterisation, the sequence testbench's
+table and the switch network reference still held the old PHB, so four unit tests and the sequence
+testbench failed and the PHB network's margin and time constant would have been taken without the
+island's load. The edge bench also left gn_i24 out, and a scratch run with i24's gate on tap1 passed
+it at ff_hot while i24 opened 0.031 ns before b2o. Both were found by a review of the change before it
+was built. The words now follow the table, and the edge bench judges gn_i24 against the logic that
+it decodes from the lines of b2o, b4z and a4c.
+
 ## Simulation time
 
 The first column's drivers held about 120 kit cells behind a common gate pulse that switched every
